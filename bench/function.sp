@@ -1,0 +1,136 @@
+meanzero_idac function, wake-up then a code walk through the logic pins
+.include ../netlist/idac_top.spice
+.include ../netlist/idac_analog.spice
+.include ../netlist/idac_converter.spice
+.param vdd=3.3 vdd_logic=1.2 iscale=1u
+
+* The sequencer's flip-flops lose the timestep at some clock edges with the default current
+* tolerance; 0.1 nA is under 0.01 LSB.
+.option abstol=1e-10
+
+* SUPPLIES
+Vdda vdda 0 {vdd}
+Vdd vdd 0 {vdd_logic}
+
+* REFERENCE AND SCALE CURRENTS
+Iref 0 refsrc 1u
+Cref refsrc 0 1p
+Rref refsrc refpin 1meg
+Vmref refpin iref 0
+Iscale 0 scalesrc {iscale}
+Cscale scalesrc 0 1p
+Rscale scalesrc scalepin 1meg
+Vmscale scalepin iscale 0
+
+* CLOCK AND POWER-DOWN
+* The clock stops after 19 cycles, well after the clamp is released, since the code must
+* follow D without it.
+Vclk clks 0 pulse(0 {vdd_logic} 0.5u 2n 2n 498n 1u 19)
+Rclk clks clk 1k
+Vpd pds 0 pwl(0 {vdd_logic} 3u {vdd_logic} 3.002u 0)
+Rpd pds pd 1k
+
+* CODE WALK
+* 0, 63, 1, 62, 31, 32, 21, 6 with 10 us dwell. Code 6 gives bits 1 to 4 a pattern that
+* no other code of the walk has, so crossed code lines show.
+Vd5 d5s 0 pwl(0 0 25u 0 25.002u {vdd_logic} 35u {vdd_logic} 35.002u 0 45u 0 45.002u {vdd_logic} 55u {vdd_logic} 55.002u 0 65u 0 65.002u {vdd_logic} 75u {vdd_logic} 75.002u 0)
+Vd4 d4s 0 pwl(0 0 25u 0 25.002u {vdd_logic} 35u {vdd_logic} 35.002u 0 45u 0 45.002u {vdd_logic} 65u {vdd_logic} 65.002u 0 75u 0 75.002u {vdd_logic} 85u {vdd_logic} 85.002u 0)
+Vd3 d3s 0 pwl(0 0 25u 0 25.002u {vdd_logic} 35u {vdd_logic} 35.002u 0 45u 0 45.002u {vdd_logic} 65u {vdd_logic} 65.002u 0)
+Vd2 d2s 0 pwl(0 0 25u 0 25.002u {vdd_logic} 35u {vdd_logic} 35.002u 0 45u 0 45.002u {vdd_logic} 65u {vdd_logic} 65.002u 0 75u 0 75.002u {vdd_logic})
+Vd1 d1s 0 pwl(0 0 25u 0 25.002u {vdd_logic} 35u {vdd_logic} 35.002u 0 45u 0 45.002u {vdd_logic} 65u {vdd_logic} 65.002u 0 85u 0 85.002u {vdd_logic})
+Vd0 d0s 0 pwl(0 0 25u 0 25.002u {vdd_logic} 45u {vdd_logic} 45.002u 0 55u 0 55.002u {vdd_logic} 65u {vdd_logic} 65.002u 0 75u 0 75.002u {vdd_logic} 85u {vdd_logic} 85.002u 0)
+Rd5 d5s d5 1k
+Rd4 d4s d4 1k
+Rd3 d3s d3 1k
+Rd2 d2s d2 1k
+Rd1 d1s d1 1k
+Rd0 d0s d0 1k
+
+* CHIP ROUTING AT THE LOGIC PINS
+* A pin driven through 1 kOhm alone is a 10 ps node, on which ngspice loses its timestep at
+* clock edges; 0.2 pF is the chip-level route to the macro.
+Cpin_clk clk 0 0.2p
+Cpin_pd pd 0 0.2p
+Cpin_d5 d5 0 0.2p
+Cpin_d4 d4 0 0.2p
+Cpin_d3 d3 0 0.2p
+Cpin_d2 d2 0 0.2p
+Cpin_d1 d1 0 0.2p
+Cpin_d0 d0 0 0.2p
+Cpin_ls_in ls_in 0 0.2p
+
+* OUTPUT
+Vout outsrc 0 {vdd/2}
+Rout outsrc out 10k
+Cout out 0 10p
+
+XDUT vdda 0 vdd 0 iref iscale d5 d4 d3 d2 d1 d0 pd clk out idac_top
+
+* SHIFTER AT ITS WORST SUPPLY PAIR
+* VDDA 3.6 V against VDD 1.08 V, whatever the corner, so the input has the least drive
+* against the strongest cross-coupled PMOS.
+Vls_a ls_a 0 3.6
+Vls_d ls_d 0 1.08
+Vls_in ls_ins 0 pulse(0 1.08 20u 2n 2n 20u 40u)
+Rls_in ls_ins ls_in 1k
+XLS ls_d ls_a 0 ls_in ls_out ls_outb idac_lshv
+Cls_out ls_out 0 0.3p
+Cls_outb ls_outb 0 0.3p
+
+.control
+set num_threads=1
+save i(vout) i(vmscale) v(ls_out) v(ls_outb)
+tran 0.2u 95u 0 20n
+
+* SETTLED CODES
+* OUT positive when sourced, which is current into Vout
+meas tran i0 avg i(vout) from=24u to=25u
+meas tran i63 avg i(vout) from=34u to=35u
+meas tran i1 avg i(vout) from=44u to=45u
+meas tran i62 avg i(vout) from=54u to=55u
+meas tran i31 avg i(vout) from=64u to=65u
+meas tran i32 avg i(vout) from=74u to=75u
+meas tran i21 avg i(vout) from=84u to=85u
+meas tran i6 avg i(vout) from=94u to=95u
+
+* SHIFTER LEVELS AND EDGES
+meas tran ls_rise_t when v(ls_out)=1.8 rise=1
+meas tran ls_fall_t when v(ls_out)=1.8 fall=1
+meas tran ls_out_high find v(ls_out) at=39u
+meas tran ls_out_low find v(ls_out) at=59u
+meas tran ls_outb_low find v(ls_outb) at=39u
+meas tran ls_outb_high find v(ls_outb) at=59u
+
+* ERROR AGAINST THE ENDPOINT LINE
+let lsb = (i63 - i0)/63
+let e1 = abs(i1 - i0 - 1*lsb)/lsb
+let e62 = abs(i62 - i0 - 62*lsb)/lsb
+let e31 = abs(i31 - i0 - 31*lsb)/lsb
+let e32 = abs(i32 - i0 - 32*lsb)/lsb
+let e21 = abs(i21 - i0 - 21*lsb)/lsb
+let e6 = abs(i6 - i0 - 6*lsb)/lsb
+let worst = vecmax(e1)
+if e62 > worst
+  let worst = e62
+end
+if e31 > worst
+  let worst = e31
+end
+if e32 > worst
+  let worst = e32
+end
+if e21 > worst
+  let worst = e21
+end
+if e6 > worst
+  let worst = e6
+end
+
+* A shifter that does not swing fully voids the figure.
+let ls_delay_ns = ((ls_rise_t - 20u) + (ls_fall_t - 40u))*1e9
+let ls_full = (ls_out_high gt 3.24) & (ls_out_low lt 0.36) & (ls_outb_low lt 0.36) & (ls_outb_high gt 3.24)
+let error_lsb = worst + 1000*(1 - ls_full) + 0*ls_delay_ns
+let lsb_na = lsb*1e9
+print error_lsb lsb_na ls_delay_ns
+.endc
+.end

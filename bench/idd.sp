@@ -1,0 +1,55 @@
+meanzero_idac idd, VDDA current active at codes 0 and 63 and in power-down
+.include ../netlist/idac_analog.spice
+.include ../netlist/idac_converter.spice
+.param vdd=3.3 vdd_logic=1.2 iscale=1u
+
+* 0.1 nA current tolerance, as in the testbenches with the sequencer
+.option abstol=1e-10
+
+* SUPPLIES
+Vdda vdda 0 {vdd}
+Vdd vdd 0 {vdd_logic}
+
+* REFERENCE AND SCALE CURRENTS
+Iref 0 refsrc 1u
+Cref refsrc 0 1p
+Rref refsrc refpin 1meg
+Vmref refpin iref 0
+Iscale 0 scalesrc {iscale}
+Cscale scalesrc 0 1p
+Rscale scalesrc scalepin 1meg
+Vmscale scalepin iscale 0
+
+* CONTROLS
+* Bias on from 2 us, code 0 until 30 us, code 63 until 60 us, then power-down.
+Vbias biass 0 pwl(0 0 2u 0 2.002u {vdd_logic} 60u {vdd_logic} 60.002u 0)
+Rbias biass bias_en 1k
+Vclamp clamps 0 pwl(0 {vdd_logic} 12u {vdd_logic} 12.002u 0 60u 0 60.002u {vdd_logic})
+Rclamp clamps clamp 1k
+Vcode codes 0 pwl(0 0 30u 0 30.002u {vdd_logic} 60u {vdd_logic} 60.002u 0)
+Rcode codes code 1k
+
+* OUTPUT
+Vout outsrc 0 {vdd/2}
+Rout outsrc out 10k
+Cout out 0 10p
+
+XDUT vdda 0 vdd 0 iref iscale code code code code code code bias_en clamp out idac_analog
+
+.control
+set num_threads=1
+save i(vdda) i(vout)
+tran 0.2u 100u 0 20n
+
+* VDDA current is the current out of the source, so its sign is turned.
+meas tran idd_code0 avg i(vdda) from=25u to=30u
+meas tran idd_code63 avg i(vdda) from=55u to=60u
+meas tran idd_pd avg i(vdda) from=90u to=100u
+let active_ua = -idd_code0*1e6
+if -idd_code63*1e6 > active_ua
+  let active_ua = -idd_code63*1e6
+end
+let pd_na = -idd_pd*1e9
+print active_ua pd_na
+.endc
+.end

@@ -1,0 +1,133 @@
+Design review
+=============
+
+The plan was reviewed against the specification before any circuit was drawn. Each finding
+below was worked as a concrete case at its worst corner. The table gives the failing case, its
+severity, the fix that is now in the design, and the testbench or run that covers it. A run
+named here exists in the repository; a finding whose cover belongs to a later release says so.
+
+Plan review
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Code 63 then 62 (or 0 then 1) at tt and ss. With no current in the I5 branch, Q, I5A and
+       O6 are held by leakage, and one unit takes 50 to 80 us to pull Q down, so OUT stays
+       1 LSB off for the whole dwell.
+     - high
+     - 4.5 standing units on each side of the array (72 units, I3 = 72 u) and a 7:8 scale
+       mirror, so Iout is unchanged. The sequencer holds code 31 through the bias phase and
+       applies D at clamp release.
+     - ``wakeup`` (codes 63, 1, 8, 31, 32, 55, 62) and ``function`` (walk through 0, 63, 1, 62
+       with 10 us dwell).
+   * - 2
+     - The matching budget used twice the real sensitivity of the zero to a ratio error between
+       the I2 and I5 paths, which made the mirrors nine times too large and their gate lines too
+       slow.
+     - high
+     - Sensitivities of 18 r and 36 sigma(Vth)/(n UT). Loop devices of 250 um2 and mirror pairs
+       with a ratio sigma near 1%.
+     - ``zero_sigma`` and ``dnl_mismatch`` rows (30 mismatch samples of ``transfer``).
+   * - 3
+     - Wake-up at code 63. Clamping the output mirror gates to the rails and releasing them
+       recharges the O4 line after the clamp, and OUT settles at 30 to 33 us.
+     - high
+     - The clamp no longer touches the gate lines. Dump switches carry the two output currents
+       to the rails while clamped.
+     - ``wakeup`` row and the ``glitch_lsb`` figure of the ``wakeup`` testbench.
+   * - 4
+     - No reset in the sequencer. With VDD ramping and PD low the counter powers up at any value,
+       and CLAMP can release with BIAS_EN. A VDDA ramp with the count done drives 21 LSB into OUT.
+     - medium
+     - PD clears the synchroniser and counter asynchronously. PD must be high while either
+       supply ramps.
+     - ``startup`` row (VDDA ramp with PD high, both loop start states). The reset test of the
+       logic testbench belongs to release 0.3 and is pending.
+   * - 5
+     - A zero taken as the largest magnitude of three values loses its sign, and std(abs(X)) is
+       0.6 sigma, so a 0.75 LSB sigma would print as 0.45.
+     - medium
+     - ``zero_lsb`` is the signed zero at VDDA/2. The end voltages' zeros are printed apart.
+     - ``tests/test_transfer.py`` (a negative zero), and the ``zero_sigma`` row.
+   * - 6
+     - ss, 2.2 V, -40 C, code 63, OUT at 1.6 V. A self-biased PMOS output cascode needs 0.77 V
+       where 0.6 V is available.
+     - medium
+     - ``idac_refmirror`` makes VBPCO, a low-voltage cascode bias for the output stage.
+     - ``transfer`` with OUT at VDDA - 0.6 V at the slow corner (``inl``, ``full_scale``).
+   * - 7
+     - ff, 3.6 V, 125 C, codes 62 and 63. A one-unit branch leaves M5 with 0.105 V of VSD
+       against 4 UT, and the end steps shrink to 0.89 LSB.
+     - medium
+     - The standing units of finding 1 keep M2 and M5 at 4.5 units or more.
+     - ``transfer`` at the fast corner (``inl``, DNL figure).
+
+Second review of the plan
+-------------------------
+
+These cases were found by reading the plan and the specification. Each was checked by the
+shortest run that shows it, and each held for the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - ss, -40 C, VDDA 3.6 V with VDD 1.08 V. In a plain cross-coupled shifter the 1.08 V input
+       must overpower a PMOS driven by the whole of VDDA, four times harder than at 2.2 V, and
+       no corner pairs the two.
+     - high
+     - The cross-coupled PMOS of ``idac_lshv`` are current-limited by long devices, so the input
+       NMOS wins by ten to one at 3.6 V and ss, -40 C.
+     - ``function`` runs an extra ``idac_lshv`` at 3.6 V with VDD at 1.08 V at every corner.
+       ``error_lsb`` is voided unless both outputs swing fully both ways, and ``ls_delay_ns``
+       is printed.
+   * - 2
+     - ss, N1 at 0 V as power-down opens. MT is fully on, M1 holds T near 1 V, M3 has no VSG and
+       only leakage lifts N1. OUT stays near zero at code 63, which a settling time taken against
+       the run's own final value scores as settled. Reproduced at tt and ss in a core testbench.
+     - high
+     - A standing current of 16 array units into N1 (XMS in ``idac_core``) lifts the loop out
+       of that state in about 5 us at ss. It leaves the transfer unchanged, since
+       I4 - I6 = ISRC (I2 - I5)/(I2 + I5) holds for any I3.
+     - ``startup`` holds N1 at VSSA until the power-down switches open, runs both start states,
+       and voids ``settle_us`` when the final OUT is off the ideal transfer by more than 1 LSB
+       plus the full-scale allowance. ``wakeup`` applies the same check.
+   * - 3
+     - VDDA ramps to 3.3 V with VDD at 0 V. Both inputs of a plain shifter are low, so BIAS_EN
+       comes up by chance, and the macro can draw its active current and drive OUT.
+     - high
+     - ``idac_lshv`` comes up with OUT low by construction (a one-sided pull-down and a MIM
+       capacitor on its latch), so BIAS_EN_A is low. The clamp channel then reads released,
+       and OUT is disconnected because the output gates close only with the clamp off and the
+       bias on.
+     - A third run of ``startup`` with VDD and every logic pin at 0 V, and the project's rows
+       ``vdd_absent_bias_en``, ``vdd_absent_release``, ``vdd_absent_idd`` and
+       ``vdd_absent_out``.
+   * - 4
+     - ``idac_top`` with CODE[1] and CODE[3] crossed. In every code of the walk 0, 63, 1, 62, 31,
+       32, 21 bit 1 equals bit 3 and bit 2 equals bit 4, so the walk passes.
+     - medium
+     - Code 6 ends the walk. With code 21 it gives bits 1 to 4 patterns that no crossing keeps.
+     - ``function`` walk 0, 63, 1, 62, 31, 32, 21, 6.
+   * - 5
+     - Whether D is registered after wake-up was not defined. A registered D freezes with a
+       stopped clock and can catch 63 or 0 on a 31 to 32 change near a clock edge.
+     - medium
+     - D passes straight through once the clamp is released, with no setup or hold to CLK.
+       The pin table says so.
+     - ``function`` stops CLK after 19 cycles, before the walk, and still steps every code.
+       The Icarus testbench of ``idac_seq`` belongs to release 0.3.

@@ -1,0 +1,20 @@
+.subckt idac_converter VDDA VSSA IREF ISCALE CODE_A5 CODE_A4 CODE_A3 CODE_A2 CODE_A1 CODE_A0 CODEB_A5 CODEB_A4 CODEB_A3 CODEB_A2 CODEB_A1 CODEB_A0 PD_A PDB_A CLAMPB_A OUT
+
+* BIAS
+XREF VDDA VSSA IREF VBP VBPC VBPCO VBNC PD_A PDB_A idac_refmirror
+XSCALE VDDA VSSA ISCALE ISRC VBNC PD_A PDB_A idac_scalemirror
+
+* SIGNAL PATH
+XARRAY VDDA VBP VBPC CODE_A5 CODE_A4 CODE_A3 CODE_A2 CODE_A1 CODE_A0 CODEB_A5 CODEB_A4 CODEB_A3 CODEB_A2 CODEB_A1 CODEB_A0 I2A I5A idac_array
+XCORE VDDA VSSA I2A I5A ISRC O4 O6 VBP VBNC PD_A PDB_A idac_core
+XOUT VDDA VSSA O4 O6 OUT VBNC VBPCO CLAMPB_A PD_A PDB_A idac_out
+
+* WIRE LOADS (estimated, routes across the macro)
+CW1 VBP VDDA 150f
+CW2 VBPC VDDA 100f
+CW3 VBNC VSSA 100f
+CW4 VBPCO VDDA 50f
+CW5 I2A VSSA 80f
+CW6 I5A VSSA 80f
+CW7 ISRC VSSA 50f
+.ends idac_converter

@@ -1,0 +1,70 @@
+.subckt idac_refmirror VDDA VSSA IREF VBP VBPC VBPCO VBNC PD_A PDB_A
+
+* INPUT MIRROR
+* IREF splits over seven pairs so that one pair is the 1/7 step of every output.
+XNIB0 NIN IREF VSSA VSSA sg13_hv_nmos w=2u l=20u ; density of the macro's 10/20 mirrors at 0.7 uA
+XNIB1 NIN IREF VSSA VSSA sg13_hv_nmos w=2u l=20u
+XNIB2 NIN IREF VSSA VSSA sg13_hv_nmos w=2u l=20u
+XNIB3 NIN IREF VSSA VSSA sg13_hv_nmos w=2u l=20u
+XNIB4 NIN IREF VSSA VSSA sg13_hv_nmos w=2u l=20u
+XNIB5 NIN IREF VSSA VSSA sg13_hv_nmos w=2u l=20u
+XNIB6 NIN IREF VSSA VSSA sg13_hv_nmos w=2u l=20u
+XNIC0 IREF VBNC NIN VSSA sg13_hv_nmos w=2u l=2u ; same density on VBNC as the 10/2 cascodes
+XNIC1 IREF VBNC NIN VSSA sg13_hv_nmos w=2u l=2u
+XNIC2 IREF VBNC NIN VSSA sg13_hv_nmos w=2u l=2u
+XNIC3 IREF VBNC NIN VSSA sg13_hv_nmos w=2u l=2u
+XNIC4 IREF VBNC NIN VSSA sg13_hv_nmos w=2u l=2u
+XNIC5 IREF VBNC NIN VSSA sg13_hv_nmos w=2u l=2u
+XNIC6 IREF VBNC NIN VSSA sg13_hv_nmos w=2u l=2u
+
+* ARRAY GATE BIAS
+* 8/7 IREF into a replica of 72 units, so each unit carries IREF/63. The replica has the unit's W/L
+* at a tenth of its length, so its gate adds little to VBP, and the whole IREF-sized current slews
+* the 1440 um2 of array gates after power-down. Its short channel moves u by a few percent, which
+* the transfer does not see.
+XNPB0 NP IREF VSSA VSSA sg13_hv_nmos w=2u l=20u ; IREF/7 each
+XNPB1 NP IREF VSSA VSSA sg13_hv_nmos w=2u l=20u
+XNPB2 NP IREF VSSA VSSA sg13_hv_nmos w=2u l=20u
+XNPB3 NP IREF VSSA VSSA sg13_hv_nmos w=2u l=20u
+XNPB4 NP IREF VSSA VSSA sg13_hv_nmos w=2u l=20u
+XNPB5 NP IREF VSSA VSSA sg13_hv_nmos w=2u l=20u
+XNPB6 NP IREF VSSA VSSA sg13_hv_nmos w=2u l=20u
+XNPB7 NP IREF VSSA VSSA sg13_hv_nmos w=2u l=20u
+XNPC0 VBP VBNC NP VSSA sg13_hv_nmos w=2u l=2u
+XNPC1 VBP VBNC NP VSSA sg13_hv_nmos w=2u l=2u
+XNPC2 VBP VBNC NP VSSA sg13_hv_nmos w=2u l=2u
+XNPC3 VBP VBNC NP VSSA sg13_hv_nmos w=2u l=2u
+XNPC4 VBP VBNC NP VSSA sg13_hv_nmos w=2u l=2u
+XNPC5 VBP VBNC NP VSSA sg13_hv_nmos w=2u l=2u
+XNPC6 VBP VBNC NP VSSA sg13_hv_nmos w=2u l=2u
+XNPC7 VBP VBNC NP VSSA sg13_hv_nmos w=2u l=2u
+XPB PM VBP VDDA VDDA sg13_hv_pmos w=7.2u l=2u ; 72 units of W/L 1/20
+XPCA VBP VBPC PM VDDA sg13_hv_pmos w=18u l=2u ; 72 unit cascode pairs of W/L 1/8 each
+
+* ARRAY CASCODE BIAS
+XNQB0 NQ IREF VSSA VSSA sg13_hv_nmos w=2u l=20u ; 4/7 IREF
+XNQB1 NQ IREF VSSA VSSA sg13_hv_nmos w=2u l=20u
+XNQB2 NQ IREF VSSA VSSA sg13_hv_nmos w=2u l=20u
+XNQB3 NQ IREF VSSA VSSA sg13_hv_nmos w=2u l=20u
+XNQC0 VBPC VBNC NQ VSSA sg13_hv_nmos w=2u l=2u
+XNQC1 VBPC VBNC NQ VSSA sg13_hv_nmos w=2u l=2u
+XNQC2 VBPC VBNC NQ VSSA sg13_hv_nmos w=2u l=2u
+XNQC3 VBPC VBNC NQ VSSA sg13_hv_nmos w=2u l=2u
+XPQ VBPC VBPC VDDA VDDA sg13_hv_pmos w=4u l=20u ; unit VSD 0.25 V at ss, 0.33 V at ff
+
+* OUTPUT CASCODE BIAS
+* XNRB has no cascode on purpose. It feeds VBNC through XPS, so the bias cannot rest with VBNC at zero.
+XNRB VBPCO IREF VSSA VSSA sg13_hv_nmos w=2u l=20u ; IREF/7
+XPR VBPCO VBPCO VDDA VDDA sg13_hv_pmos w=1u l=22u ; bottom VSD 0.22 V at 1.2 uA, ss
+
+* NMOS CASCODE BIAS
+XPS VBNC VBPCO VDDA VDDA sg13_hv_pmos w=2u l=22u ; twice XPR, so VBNC comes up in under 2 us
+XNS VBNC VBNC VSSA VSSA sg13_hv_nmos w=2u l=35u ; bottom VDS 0.23 V at 1.2 uA, ss
+
+* POWER-DOWN
+XPDI IREF PD_A VSSA VSSA sg13_hv_nmos w=1u l=1u ; shunts IREF and the NMOS gates
+XPDN VBNC PD_A VSSA VSSA sg13_hv_nmos w=1u l=1u
+XPDP VBP PDB_A VDDA VDDA sg13_hv_pmos w=1u l=1u ; L=1u keeps the off leakage low
+XPDQ VBPC PDB_A VDDA VDDA sg13_hv_pmos w=1u l=1u
+XPDR VBPCO PDB_A VDDA VDDA sg13_hv_pmos w=1u l=1u
+.ends idac_refmirror

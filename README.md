@@ -1,0 +1,92 @@
+# meanzero_idac
+
+meanzero_idac is a 6-bit bipolar current DAC hard macro for the analog domain of a
+microcontroller, on IHP SG13G2 with the 3.3 V sg13_hv devices. It sources or sinks up to the
+scale current Iscale (1 uA nominal) at its OUT pin, for offset trim and sensor bias currents set
+by firmware. Code D gives
+
+    Iout = Iscale (2D - 63)/63,    LSB = 2 Iscale/63 = 31.7 nA at Iscale = 1 uA
+
+so the output is offset binary around zero, and the bipolar zero is the mean of codes 31 and 32.
+The full scale follows the scale current, not the process.
+
+The conversion is done by a subthreshold translinear loop of six matched PMOS (M1 to M6), each in
+its own n-well with its bulk on its source. The two overlapping loops give I1 I2 = I3 I4 and
+I1 I5 = I3 I6. A steering array sends D + 4.5 units to I2 and 67.5 - D units to I5, and the scale
+mirror feeds ISRC = (8/7) Iscale into the loop, so
+
+    I4 - I6 = ISRC (I2 - I5)/(I2 + I5) = Iscale (2D - 63)/63
+
+and the reference current cancels. The output stage copies I4 and I6 to OUT. The loop follows
+the multifunction circuit of "An Optimized Design of CMOS Analog Multi-Function Circuit in Current
+Mode" (P. Vinodhini, C. Anandhan), section II.
+
+## Block diagram
+
+```
+ IREF ----> idac_refmirror --VBP,VBPC--> idac_array ==I2A,I5A==> idac_core ==O4,O6==> idac_out --> OUT
+ ISCALE --> idac_scalemirror ------------------ISRC-------------> idac_core
+ D[5:0] --> idac_seq (code 31 while clamped) --> idac_lshv x6 --CODE_A/CODEB_A--> idac_array
+ PD, CLK -> idac_seq --BIAS_EN, CLAMP--> idac_lshv x2 --> power-down and release switches
+```
+
+| block | file | function |
+|---|---|---|
+| idac_refmirror | netlist/idac_refmirror.spice | cascoded NMOS input mirror for IREF, array gate and cascode bias, VBNC and VBPCO |
+| idac_scalemirror | netlist/idac_scalemirror.spice | cascoded NMOS input mirror for ISCALE, 7:8 PMOS source of ISRC |
+| idac_array | netlist/idac_array.spice | 72 cascoded PMOS units, binary groups with differential switches, 2 x 4.5 standing units (written by scripts/gen_array.py) |
+| idac_core | netlist/idac_core.spice | M1 to M6, feedback device MT, start-up current, I2 and I5 sink mirrors, 2 pF MIM at N1 |
+| idac_out | netlist/idac_out.spice | cascoded sink and source mirrors, dump switches, transmission gates to OUT |
+| idac_lshv | netlist/idac_lshv.spice | VDD to VDDA level shifter with a defined state while VDD is absent |
+| idac_seq | rtl/idac_seq.sv | wake-up sequencer, synthesised to kit cells by scripts/synth_seq.tcl |
+| idac_converter | netlist/idac_converter.spice | every analog block but the level shifters |
+| idac_analog | netlist/idac_analog.spice | idac_converter and the eight level shifters |
+| idac_top | netlist/idac_top.spice | idac_analog and idac_seq |
+
+## Pins
+
+| pin | range | function |
+|---|---|---|
+| VDDA, VSSA | 2.2 to 3.6 V | analog supply and ground |
+| VDD, VSS | 1.08 to 1.32 V | logic supply and ground |
+| IREF | 1 uA sunk | reference current |
+| ISCALE | 0.1 to 1 uA sunk | scale current, sets the full scale |
+| D[5:0] | VDD logic | code, offset binary, not registered |
+| PD | VDD logic | power-down when high; must be high while VDD or VDDA ramps |
+| CLK | VDD logic, 1 MHz | sequencer clock, needed only for wake-up |
+| OUT | 0.5 V to VDDA - 0.6 V | output current, positive when sourced |
+
+D is not registered. After wake-up it passes straight to the array, so no setup or hold time to
+CLK applies, and a stopped clock does not freeze the code. A change of D steps OUT directly,
+and bits that change at different times pass through intermediate codes for the skew between them.
+
+## Power-down and wake-up
+
+In power-down every NMOS gate line is pulled to VSSA, every PMOS gate line to VDDA, IREF and
+ISCALE are shunted to VSSA, and OUT is disconnected. PD clears the sequencer asynchronously.
+When PD falls the sequencer passes it through two flip-flops and asserts BIAS_EN. For 8 clocks it
+holds the array at code 31 while the dump switches carry the output stage's currents to the
+rails. It then applies D and releases the clamp in the same clock.
+
+With VDD absent the level shifters come up with OUT low, so BIAS_EN reads low and the macro is in
+power-down. The clamp channel then reads released, but OUT stays disconnected, because the
+output transmission gates close only when both the clamp is off and the bias is on.
+
+## Results
+
+RESULTS_TABLE
+
+## Use
+
+The project needs ngspice, Yosys with read_slang, Python 3 with pytest, and `signoff`, the
+sign-off command installed on the design machines. `.ci/run` installs what pip and apt can
+provide and checks that the others are present.
+
+| command | what it does |
+|---|---|
+| `make` | synthesises the sequencer to build/idac_seq.spice and writes the opened-loop core for the stability testbench |
+| `make test` | runs pytest on the measurement code, then `signoff run signoff/idac.toml` |
+
+The last line of `signoff run` is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN
+means every failure is on the list of open items in `signoff/pending`, which also lists every row,
+cell and fault of the specification not built yet.
