@@ -4,9 +4,9 @@ meanzero_idac function, wake-up then a code walk through the logic pins
 .include ../netlist/idac_converter.spice
 .param vdd=3.3 vdd_logic=1.2 iscale=1u
 
-* The sequencer's flip-flops lose the timestep at some clock edges with the default current
-* tolerance; 0.1 nA is under 0.01 LSB.
-.option abstol=1e-10
+* The sequencer's flip-flops lose the timestep at some clock edges with the default current and
+* voltage tolerances; 0.1 nA is under 0.01 LSB, and 10 uV is far below any level measured here.
+.option abstol=1e-10 vntol=1e-5
 
 * SUPPLIES
 Vdda vdda 0 {vdd}

@@ -3,8 +3,8 @@ meanzero_idac idd, VDDA current active at codes 0 and 63 and in power-down
 .include ../netlist/idac_converter.spice
 .param vdd=3.3 vdd_logic=1.2 iscale=1u
 
-* 0.1 nA current tolerance, as in the testbenches with the sequencer
-.option abstol=1e-10
+* Tolerances as in the testbenches with the sequencer
+.option abstol=1e-10 vntol=1e-5
 
 * SUPPLIES
 Vdda vdda 0 {vdd}

@@ -93,8 +93,8 @@ shortest run that shows it, and each held for the plan.
      - The cross-coupled PMOS of ``idac_lshv`` are current-limited by long devices, so the input
        NMOS wins by ten to one at 3.6 V and ss, -40 C.
      - ``function`` runs an extra ``idac_lshv`` at 3.6 V with VDD at 1.08 V at every corner.
-       ``error_lsb`` is voided unless both outputs swing fully both ways, and ``ls_delay_ns``
-       is printed.
+       ``error_lsb`` is voided unless both outputs swing fully both ways, and the project's row
+       ``shifter_worst_pair`` holds the rise plus fall delay to 200 ns.
    * - 2
      - ss, N1 at 0 V as power-down opens. MT is fully on, M1 holds T near 1 V, M3 has no VSG and
        only leakage lifts N1. OUT stays near zero at code 63, which a settling time taken against
@@ -102,7 +102,8 @@ shortest run that shows it, and each held for the plan.
      - high
      - A standing current of 16 array units into N1 (XMS in ``idac_core``) lifts the loop out
        of that state in about 5 us at ss. It leaves the transfer unchanged, since
-       I4 - I6 = ISRC (I2 - I5)/(I2 + I5) holds for any I3.
+       I4 - I6 = ISRC (I2 - I5)/(I2 + I5) holds for any I3. Power-down also holds N3 at VDDA, so
+       ISRC can't lift the loop nodes above VDDA before the array currents arrive.
      - ``startup`` holds N1 at VSSA until the power-down switches open, runs both start states,
        and voids ``settle_us`` when the final OUT is off the ideal transfer by more than 1 LSB
        plus the full-scale allowance. ``wakeup`` applies the same check.
