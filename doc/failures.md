@@ -29,7 +29,11 @@ points. A run takes about 2.5 min at tt.
 ## Timestep too small in the sequencer transients
 The `function` testbench stopped at the first clock edge after power-down release with
 'timestep too small' under method=gear. The default trapezoidal method with reltol=1e-4 runs
-through, and KLU halves the time of a transient with the sequencer.
+through, and KLU halves the time of a transient with the sequencer. At the fast corner the
+`function` testbench still stopped at a clock edge, and `startup` at the slow corner, with the
+default current and voltage tolerances. Every transient with the sequencer now sets
+abstol=0.1 nA and vntol=10 uV; the fast `function` run then goes through with an error of
+0.016 LSB.
 
 ## Sequencer netlist from Yosys
 write_spice joined alias nets with zero-volt sources and wrote no .subckt line for the top,
