@@ -6,7 +6,10 @@ meanzero_idac function, wake-up then a code walk through the logic pins
 
 * The sequencer's flip-flops lose the timestep at some clock edges with the default current and
 * voltage tolerances; 0.1 nA is under 0.01 LSB, and 10 uV is far below any level measured here.
-.option abstol=1e-10 vntol=1e-5
+* With trapezoidal integration they still stopped at clock edges at tt and ss, on the IREF and
+* CLK pin nodes. Gear integration, and 1 TOhm from every node to ground (rshunt, under 4 pA a
+* node, far below the 0.1 nA of abstol) for the operating point, run through at every corner.
+.option abstol=1e-10 vntol=1e-5 rshunt=1e12 method=gear
 
 * SUPPLIES
 Vdda vdda 0 {vdd}

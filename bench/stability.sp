@@ -5,6 +5,10 @@ meanzero_idac stability, translinear loop opened at N1 at codes 0, 31 and 63
 * SUPPLIES
 Vdda vdda 0 {vdd}
 
+* The operating point failed at the slow corner until every node got 1 TOhm to ground (rshunt),
+* a conductance far below that of any node in the loop.
+.option rshunt=1e12
+
 * REFERENCE AND SCALE CURRENTS
 Iref 0 refsrc 1u
 Cref refsrc 0 1p

@@ -5,6 +5,10 @@ meanzero_idac transfer, DC over every code at three OUT voltages
 * SUPPLIES
 Vdda vdda 0 {vdd}
 
+* The operating point failed at the slow corner until every node got 1 TOhm to ground (rshunt),
+* under 4 pA at OUT, far below 0.01 LSB.
+.option rshunt=1e12
+
 * REFERENCE AND SCALE CURRENTS
 Iref 0 refsrc 1u
 Cref refsrc 0 1p

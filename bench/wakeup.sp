@@ -6,7 +6,10 @@ meanzero_idac wakeup, OUT after power-down is released at seven codes
 
 * The sequencer's flip-flops lose the timestep at some clock edges with the default current and
 * voltage tolerances; 0.1 nA is under 0.01 LSB, and 10 uV is far below any level measured here.
-.option abstol=1e-10 vntol=1e-5
+* With trapezoidal integration they still stopped at clock edges at tt and ss, on the IREF and
+* CLK pin nodes. Gear integration, and 1 TOhm from every node to ground (rshunt, under 4 pA a
+* node, far below the 0.1 nA of abstol) for the operating point, run through at every corner.
+.option abstol=1e-10 vntol=1e-5 rshunt=1e12 method=gear
 
 * SUPPLIES
 Vdda vdda 0 {vdd}
@@ -66,6 +69,8 @@ set num_threads=1
 let settle_worst_us = 0
 let glitch_lsb = 0
 let off_worst_lsb = 0
+* settle_63 stays void unless the code 63 run sets it.
+let settle_63 = 1000
 
 foreach code 63 1 8 31 32 55 62
   alterparam code = $code

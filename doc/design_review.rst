@@ -100,9 +100,10 @@ shortest run that shows it, and each held for the plan.
        only leakage lifts N1. OUT stays near zero at code 63, which a settling time taken against
        the run's own final value scores as settled. Reproduced at tt and ss in a core testbench.
      - high
-     - A standing current of 16 array units into N1 (XMS in ``idac_core``) lifts the loop out
-       of that state in about 5 us at ss. It leaves the transfer unchanged, since
-       I4 - I6 = ISRC (I2 - I5)/(I2 + I5) holds for any I3. Power-down also holds N3 at VDDA, so
+     - A start-up circuit in ``idac_core``: XSN senses N1 against one array unit and, while N1
+       is below about 0.6 V, turns on XSI, which pulls N1 up from VDDA. In normal operation N1
+       rests at 1.32 V at ss, 2.2 V, -40 C and XSI is off. A standing current into N1, tried
+       first, did not start the whole macro at the slow corner. Power-down also holds N3 at VDDA, so
        ISRC can't lift the loop nodes above VDDA before the array currents arrive.
      - ``startup`` holds N1 at VSSA until the power-down switches open, runs both start states,
        and voids ``settle_us`` when the final OUT is off the ideal transfer by more than 1 LSB

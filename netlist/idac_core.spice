@@ -15,10 +15,14 @@ XM6 O6 Q ISRC ISRC sg13_hv_pmos w=200u l=1.25u ; I6 out, loop device
 XMT T N1 VDDA VDDA sg13_hv_pmos w=16u l=2u ; VSD 0.17 V at ss -40 C, keeps P and Q above 0.6 V
 
 * START-UP
-* With N1 low, M1 takes all of MT's current, T sits too low for M3 to conduct and the loop stays off.
-* A standing current into N1 lifts it out of that state. The output does not move, because
-* I4 - I6 = ISRC (I2 - I5)/(I2 + I5) holds for any I3, and I1 = I3 still.
-XMS N1 VBP VDDA VDDA sg13_hv_pmos w=16u l=50u ; 16 array units, recovers in 5 us at ss -40 C
+* With N1 low, M1 takes all of MT's current, T sits too low for M3 to conduct, the sinks hold P and Q
+* at VSSA, and the loop stays off. A standing current into N1 is not enough: at ss -40 C the sinks
+* take it through M2 and M5 and N1 is still under 0.4 V 20 us after release. XSN senses N1 against
+* one array unit; while N1 is below its threshold XSI pulls N1 up from VDDA, and once N1 passes it
+* XSI is off by more than 0.5 V of VGS, since N1 rests at 1.32 V at ss 2.2 V -40 C.
+XSN SG N1 VSSA VSSA sg13_hv_nmos w=1u l=4u ; sensor, threshold near 0.6 V at ss -40 C for one unit
+XSL SG VBP VDDA VDDA sg13_hv_pmos w=1u l=20u ; one array unit as the sensor's load, off in power-down
+XSI VDDA SG N1 VSSA sg13_hv_nmos w=1u l=1u ; injector, tens of uA into N1 while the loop is off
 
 * COMPENSATION
 XCC N1 VDDA cap_cmim w=36.5u l=36.5u ; 2 pF dominant pole at N1
@@ -50,4 +54,5 @@ CW2 ISRC VSSA 30f
 CW3 P VSSA 20f
 CW4 Q VSSA 20f
 CW5 T VSSA 30f
+CW6 SG VSSA 10f
 .ends idac_core

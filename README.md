@@ -43,6 +43,35 @@ Mode" (P. Vinodhini, C. Anandhan), section II.
 | idac_analog | netlist/idac_analog.spice | idac_converter and the eight level shifters |
 | idac_top | netlist/idac_top.spice | idac_analog and idac_seq |
 
+## Results
+
+Schematic only (no layout yet), each figure from `signoff sim signoff/idac.toml BENCH --corner C`
+on 2026-12-24 with the netlists of this commit; the whole `signoff run` gives its verdict in CI.
+Corners: tt (3.3 V, 27 C), slow (ss, 2.2 V, -40 C, VDD 1.08 V), fast (ff, 3.6 V, 125 C,
+VDD 1.32 V).
+
+| row | bench | limit | tt | slow | fast |
+|---|---|---|---|---|---|
+| function_tt, function | function | 1 LSB | 0.020 LSB | 0.026 LSB | 0.016 LSB |
+| inl | transfer | 1 LSB | 0.056 LSB | see CI | 0.030 LSB |
+| DNL (no mismatch) | transfer | | 0.033 LSB | see CI | 0.003 LSB |
+| full_scale | transfer | 3 % | 0.17 % | see CI | 0.12 % |
+| signed zero at VDDA/2 | transfer | | 0.005 LSB | see CI | 0.023 LSB |
+| dnl_mismatch, zero_sigma (30 samples) | transfer | 0.5 LSB | see CI | | |
+| inl_low_scale (stretch, 100 nA, 125 C) | transfer | 1 LSB | see CI | | |
+| wakeup (code 63) | wakeup | 25 us | no figure (open) | 12.3 us | no figure (open) |
+| largest wake-up glitch | wakeup | glitch-free | | 22.3 LSB (open) | |
+| startup (both start states) | startup | 25 us | 12.6 us | 12.2 us | 13.4 us |
+| loop_stability | stability | 60 deg | 85.7 deg | 86.2 deg | 84.8 deg |
+| idd_active | idd | 15 uA | 9.8 uA | 9.8 uA | 9.8 uA |
+| idd_powerdown | idd | 50 nA at fast | 8.6 nA | 1.9 nA | 26.4 nA |
+| vdd_absent_idd (project row) | startup | 50 nA | 6.1 nA | 3.8 nA | 32.6 nA |
+| shifter_worst_pair (project row) | function | 200 ns | 29.4 ns | 29.2 ns | 32.6 ns |
+
+At tt and fast the wakeup run stops in ngspice at a clock edge (code 8) before it prints a figure;
+this and the slow-corner glitch stand in `signoff/pending`, with the model, logic, flow, layout
+and planted faults of later releases.
+
 ## Pins
 
 | pin | range | function |
@@ -71,10 +100,6 @@ rails. It then applies D and releases the clamp in the same clock.
 With VDD absent the level shifters come up with OUT low, so BIAS_EN reads low and the macro is in
 power-down. The clamp channel then reads released, but OUT stays disconnected, because the
 output transmission gates close only when both the clamp is off and the bias is on.
-
-## Results
-
-RESULTS_TABLE
 
 ## Use
 

@@ -6,9 +6,18 @@ Each entry is a failure met while building release 0.1, with its cause and the f
 With N1 forced to VSSA as power-down released, OUT stayed near 0 at code 63 at tt and ss
 (scratch core testbench, ideal array currents). MT was fully on, M1 took its current and held T
 about 1 V, and N3 sat near 0.9 V on the output diodes, so M3 had no VSG and only leakage could
-lift N1. We added XMS, a PMOS of 16 array units from VDDA into N1. Since
-I4 - I6 = ISRC (I2 - I5)/(I2 + I5) holds for any I3, the standing current moves no code. The loop
-now recovers in about 5 us at ss, -40 C. The `startup` testbench runs both start states.
+lift N1. The first fix was XMS, a PMOS of 16 array units from VDDA into N1, which recovered the
+scratch testbench in about 5 us at ss, -40 C.
+
+## Start-up current too weak in the whole macro
+In the `startup` testbench at the slow corner (ss, 2.2 V, -40 C) with N1 held at VSSA until
+power-down opened, XMS did not start the loop: OUT read 0 at code 63, 31.5 LSB off, and N1 had
+reached only 0.39 V 30 us after PD fell. With the real sinks in place they pull P and Q to VSSA,
+and the XMS current leaves N1 through M2 and M5 as soon as N1 rises. XMS is gone. A sensor (XSN,
+loaded by one array unit) now turns on an NMOS injector (XSI) from VDDA into N1 while N1 is below
+about 0.6 V; in normal operation N1 rests at 1.32 V at that corner and the injector is off. A
+scratch run of that testbench at the slow corner then settled 12.2 us after PD fell, 0.03 LSB
+from the ideal code 63.
 
 ## Feedback device without headroom at the slow corner
 With MT at 8/4 its VSD was 0.33 V at ss, 2.2 V, -40 C, which left P at 0.48 V above a cascoded
@@ -28,12 +37,16 @@ points. A run takes about 2.5 min at tt.
 
 ## Timestep too small in the sequencer transients
 The `function` testbench stopped at the first clock edge after power-down release with
-'timestep too small' under method=gear. The default trapezoidal method with reltol=1e-4 runs
-through, and KLU halves the time of a transient with the sequencer. At the fast corner the
+'timestep too small' under method=gear. The default trapezoidal method with reltol=1e-4 ran
+through at tt, and KLU halves the time of a transient with the sequencer. At the fast corner the
 `function` testbench still stopped at a clock edge, and `startup` at the slow corner, with the
-default current and voltage tolerances. Every transient with the sequencer now sets
-abstol=0.1 nA and vntol=10 uV; the fast `function` run then goes through with an error of
-0.016 LSB.
+default current and voltage tolerances, so every transient with the sequencer set abstol=0.1 nA
+and vntol=10 uV. With the new start-up circuit in idac_core the trapezoidal runs stopped again:
+`function` at tt and `startup` and `wakeup` at ss on the IREF pin node, `wakeup` at tt and ss
+on the CLK pin node at 6.5 us, and the `wakeup` and `stability` operating points at tt and ss
+failed. Raising itl4 to 100 did not help. Every transient with the sequencer now runs gear
+integration with those tolerances and rshunt=1e12 (1 TOhm from each node to ground, under 4 pA
+a node), and `stability` takes the same rshunt for its operating point.
 
 ## Sequencer netlist from Yosys
 write_spice joined alias nets with zero-volt sources and wrote no .subckt line for the top,
@@ -70,3 +83,24 @@ At tt, code 0 settled 3.5 LSB off (-1.112 uA) for more than 10 us after clamp re
 and M6 off it charged N3, whose n-wells lifted P, Q and N1 to 4.2 V. P then had to fall by more
 than 1 V at 4.5 units. Power-down now holds N3 at VDDA with N1 (XPD4), so every loop node starts
 high and only falls. Code 0 then reads -1.0004 uA.
+
+## Output glitch at clamp release at the slow corner
+The `wakeup` testbench at the slow corner (ss, 2.2 V, -40 C, code 63) shows OUT sinking up to
+22 LSB for about 0.4 us when the clamp is released, although it settles in 12.3 us, inside the
+25 us limit. The array currents arrive about 5.5 us after BIAS_EN at that corner, because the
+replica charges the array's gate line at 8/7 IREF, so the loop has settled only just before the
+end of the 8-clock bias phase. The gate line of the I4 source mirror (G4, about 2 pF) is then still
+0.2 V above its level; the source mirror delivers almost nothing, its cascode node has drifted
+below VSSA while the mirror was off, and the sink side takes I6 from OUT until both recover. Not
+fixed in this release: the bias lines must reach their levels sooner at the slow corner, or the
+source mirror must be held near its operating point in power-down. It stands in the open items.
+
+## Sequencer transients that stop at a logic edge
+With the kit's standard cells, ngspice stops now and then with 'timestep too small' in the middle
+of a clock or data edge, the trouble node being the pin node driven through 1 kOhm. A scratch
+bench with two flip-flops alone, clocked for 40 us, stopped in 6 of 30 runs (three corners, ten
+data phases) under gear integration, and in 5 of 30 with the pin driven through 1 Ohm, but in
+none of 30 with 1 pF on the pins. With the whole sequencer and 1 pF pins, 1 of 30 still stopped.
+Raising itl4, turning off bypass, or the Sparse solver in place of KLU did not remove it. A given
+deck at a given corner always stops at the same point, so a run that stops is listed in the
+open items; the cause in the device models is not found yet.
