@@ -46,19 +46,20 @@ Mode" (P. Vinodhini, C. Anandhan), section II.
 ## Results
 
 Schematic only (no layout yet), each figure from `signoff sim signoff/idac.toml BENCH --corner C`
-on 2026-12-24 with the netlists of this commit; the whole `signoff run` gives its verdict in CI.
+on 2026-12-24 with the netlists of this commit, or, where marked (CI), from the clean-clone
+`.ci/run` of the same netlists that day.
 Corners: tt (3.3 V, 27 C), slow (ss, 2.2 V, -40 C, VDD 1.08 V), fast (ff, 3.6 V, 125 C,
 VDD 1.32 V).
 
 | row | bench | limit | tt | slow | fast |
 |---|---|---|---|---|---|
 | function_tt, function | function | 1 LSB | 0.020 LSB | 0.026 LSB | 0.016 LSB |
-| inl | transfer | 1 LSB | 0.056 LSB | see CI | 0.030 LSB |
-| DNL (no mismatch) | transfer | | 0.033 LSB | see CI | 0.003 LSB |
-| full_scale | transfer | 3 % | 0.17 % | see CI | 0.12 % |
-| signed zero at VDDA/2 | transfer | | 0.005 LSB | see CI | 0.023 LSB |
-| dnl_mismatch, zero_sigma (30 samples) | transfer | 0.5 LSB | see CI | | |
-| inl_low_scale (stretch, 100 nA, 125 C) | transfer | 1 LSB | see CI | | |
+| inl | transfer | 1 LSB | 0.056 LSB | 0.040 LSB (CI) | 0.030 LSB |
+| DNL (no mismatch) | transfer | | 0.033 LSB | 0.008 LSB (CI) | 0.003 LSB |
+| full_scale | transfer | 3 % | 0.17 % | 0.11 % (CI) | 0.12 % |
+| signed zero at VDDA/2 | transfer | | 0.005 LSB | 0.0002 LSB (CI) | 0.023 LSB |
+| dnl_mismatch, zero_sigma (30 samples) | transfer | 0.5 LSB | 0.236 LSB, sigma 0.451 LSB over the 22 samples that ran (CI, open) | | |
+| inl_low_scale (stretch, 100 nA, 125 C) | transfer | 1 LSB | 0.030 LSB (CI) | | |
 | wakeup (code 63) | wakeup | 25 us | no figure (open) | 12.3 us | no figure (open) |
 | largest wake-up glitch | wakeup | glitch-free | | 22.3 LSB (open) | |
 | startup (both start states) | startup | 25 us | 12.6 us | 12.2 us | 13.4 us |
