@@ -1,15 +1,10 @@
 meanzero_idac function, wake-up then a code walk through the logic pins
-.include ../netlist/idac_top.spice
+.include idac_top_cosim.spice
 .include ../netlist/idac_analog.spice
 .include ../netlist/idac_converter.spice
 .param vdd=3.3 vdd_logic=1.2 iscale=1u
 
-* The sequencer's flip-flops lose the timestep at some clock edges with the default current and
-* voltage tolerances; 0.1 nA is under 0.01 LSB, and 10 uV is far below any level measured here.
-* With trapezoidal integration they still stopped at clock edges at tt and ss, on the IREF and
-* CLK pin nodes. Gear integration, and 1 TOhm from every node to ground (rshunt, under 4 pA a
-* node, far below the 0.1 nA of abstol) for the operating point, run through at every corner.
-.option abstol=1e-10 vntol=1e-5 rshunt=1e12 method=gear
+.option abstol=1e-10 vntol=1e-5 method=gear
 
 * SUPPLIES
 Vdda vdda 0 {vdd}
@@ -50,8 +45,6 @@ Rd1 d1s d1 1k
 Rd0 d0s d0 1k
 
 * CHIP ROUTING AT THE LOGIC PINS
-* A pin driven through 1 kOhm alone is a 10 ps node, on which ngspice loses its timestep at
-* clock edges; 0.2 pF is the chip-level route to the macro.
 Cpin_clk clk 0 0.2p
 Cpin_pd pd 0 0.2p
 Cpin_d5 d5 0 0.2p
@@ -67,7 +60,7 @@ Vout outsrc 0 {vdd/2}
 Rout outsrc out 10k
 Cout out 0 10p
 
-XDUT vdda 0 vdd 0 iref iscale d5 d4 d3 d2 d1 d0 pd clk out idac_top
+XDUT vdda 0 vdd 0 iref iscale d5 d4 d3 d2 d1 d0 pd clk out idac_top_cosim
 
 * SHIFTER AT ITS WORST SUPPLY PAIR
 * VDDA 3.6 V against VDD 1.08 V, whatever the corner, so the input has the least drive

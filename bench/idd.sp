@@ -1,10 +1,15 @@
 meanzero_idac idd, VDDA current active at codes 0 and 63 and in power-down
+.include loop_wells.spice
 .include ../netlist/idac_analog.spice
 .include ../netlist/idac_converter.spice
 .param vdd=3.3 vdd_logic=1.2 iscale=1u
 
 * Tolerances as in the testbenches with the sequencer
-.option abstol=1e-10 vntol=1e-5
+.option abstol=1e-10 vntol=1e-5 rshunt=1e12
+
+* The n-well diodes of the loop devices carry far below 1e-20 S at -40 C and gmin stepping failed
+* on them; 1 TOhm from every node to ground (under 4 pA a node at 3.6 V) gives the operating
+* point in its own analysis.
 
 * SUPPLIES
 Vdda vdda 0 {vdd}
@@ -35,6 +40,9 @@ Rout outsrc out 10k
 Cout out 0 10p
 
 XDUT vdda 0 vdd 0 iref iscale code code code code code code bias_en clamp out idac_analog
+
+* N-WELL JUNCTIONS OF THE LOOP DEVICES
+XWELLS xdut.xconv.xcore.t xdut.xconv.n1 xdut.xconv.isrc 0 loop_wells
 
 .control
 set num_threads=1

@@ -1,13 +1,14 @@
-meanzero_idac stability, translinear loop opened at N1 at codes 0, 31 and 63
-.include ../build/idac_core_loopbreak.spice
+meanzero_idac stability, translinear loop opened at MT's gate at codes 0, 31 and 63, and a step into N1
+.include loop_wells.spice
 .param vdd=3.3 vdd_logic=1.2 iscale=1u code=0
+
+.option rshunt=1e12
+* The n-well diodes of the loop devices carry far below 1e-20 S at -40 C and gmin stepping failed
+* on them; 1 TOhm from every node to ground (under 4 pA a node at 3.6 V) gives the operating
+* point in its own analysis.
 
 * SUPPLIES
 Vdda vdda 0 {vdd}
-
-* The operating point failed at the slow corner until every node got 1 TOhm to ground (rshunt),
-* a conductance far below that of any node in the loop.
-.option rshunt=1e12
 
 * REFERENCE AND SCALE CURRENTS
 Iref 0 refsrc 1u
@@ -41,11 +42,11 @@ Vout outsrc 0 {vdd/2}
 Rout outsrc out 10k
 Cout out 0 10p
 
-* DUT, THE BLOCKS OF idac_analog WITH THE OPENED CORE
+* DUT, THE BLOCKS OF idac_converter WITH THE LOOP OPENED AT NFB
 XREF vdda 0 iref vbp vbpc vbpco vbnc pd_a pdb_a idac_refmirror
 XSCALE vdda 0 iscale isrc vbnc pd_a pdb_a idac_scalemirror
 XARRAY vdda vbp vbpc c5 c4 c3 c2 c1 c0 cb5 cb4 cb3 cb2 cb1 cb0 i2a i5a idac_array
-XCORE vdda 0 i2a i5a isrc o4 o6 vbp vbnc pd_a pdb_a n1 n1g idac_core_loopbreak
+XCORE vdda 0 i2a i5a isrc o4 o6 vbp vbnc pd_a pdb_a n1 nfb idac_core
 XOUT vdda 0 o4 o6 out vbnc vbpco clampb_a pd_a pdb_a idac_out
 Cw1 vbp vdda 150f
 Cw2 vbpc vdda 100f
@@ -55,86 +56,89 @@ Cw5 i2a 0 80f
 Cw6 i5a 0 80f
 Cw7 isrc 0 50f
 
+* N-WELL JUNCTIONS OF THE LOOP DEVICES
+XWELLS xcore.t n1 isrc 0 loop_wells
+
+* CURRENT STEP INTO N1
+* 20 nA, under 2% of the current through M3, so the loop stays linear.
+Istep 0 n1 dc 0 pulse(0 20n 5u 10n 10n 1 2)
+
 * LOOP PROBE
 * Series voltage and shunt current injection at the break, combined as in Middlebrook's
 * double injection, so neither side's impedance needs to dominate.
-Vprobe n1 n1g dc 0 ac 0
+Vprobe n1 nfb dc 0 ac 0
 Iprobe 0 n1 dc 0 ac 0
 
 .control
 set num_threads=1
+let pm_deg = 1000
+let overshoot_pct = -1000
+let second_peak_pct = -1000
 
-* The plots come in pairs, voltage injection first, so each code's pair is named here.
-* CODE 0
-alterparam code = 0
-reset
-alter vprobe ac = 1
-alter iprobe ac = 0
-ac dec 20 1 1g
-let tv = -v(n1)/v(n1g)
-alter vprobe ac = 0
-alter iprobe ac = 1
-ac dec 20 1 1g
-let iy = i(vprobe)
-let ti = (1 - iy)/iy
-let loop = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
-let loop_db = db(loop)
-let loop_deg = 180/pi*cph(loop)
-meas ac unity_0 when loop_db=0 fall=1
-meas ac phase_0 find loop_deg at=unity_0
-let pm_code0 = 180 + phase_0
-let dc_gain_db_code0 = loop_db[0]
-print pm_code0 dc_gain_db_code0
+foreach code 0 31 63
+  alterparam code = $code
+  reset
+  op
+  print v(n1) v(xcore.t) v(isrc) v(xcore.p) v(xcore.q) v(o4) v(o6)
 
-* CODE 31
-alterparam code = 31
-reset
-alter vprobe ac = 1
-alter iprobe ac = 0
-ac dec 20 1 1g
-let tv = -v(n1)/v(n1g)
-alter vprobe ac = 0
-alter iprobe ac = 1
-ac dec 20 1 1g
-let iy = i(vprobe)
-let ti = (1 - iy)/iy
-let loop = (ac3.tv*ti - 1)/(ac3.tv + ti + 2)
-let loop_db = db(loop)
-let loop_deg = 180/pi*cph(loop)
-meas ac unity_31 when loop_db=0 fall=1
-meas ac phase_31 find loop_deg at=unity_31
-let pm_code31 = 180 + phase_31
-let dc_gain_db_code31 = loop_db[0]
-print pm_code31 dc_gain_db_code31
+  * VOLTAGE INJECTION
+  alter vprobe ac = 1
+  alter iprobe ac = 0
+  ac dec 20 1 1g
+  let tv = -v(n1)/v(nfb)
+  set voltage_plot = $curplot
 
-* CODE 63
-alterparam code = 63
-reset
-alter vprobe ac = 1
-alter iprobe ac = 0
-ac dec 20 1 1g
-let tv = -v(n1)/v(n1g)
-alter vprobe ac = 0
-alter iprobe ac = 1
-ac dec 20 1 1g
-let iy = i(vprobe)
-let ti = (1 - iy)/iy
-let loop = (ac5.tv*ti - 1)/(ac5.tv + ti + 2)
-let loop_db = db(loop)
-let loop_deg = 180/pi*cph(loop)
-meas ac unity_63 when loop_db=0 fall=1
-meas ac phase_63 find loop_deg at=unity_63
-let pm_code63 = 180 + phase_63
-let dc_gain_db_code63 = loop_db[0]
-print pm_code63 dc_gain_db_code63
+  * CURRENT INJECTION
+  alter vprobe ac = 0
+  alter iprobe ac = 1
+  ac dec 20 1 1g
+  let iy = i(vprobe)
+  let ti = (1 - iy)/iy
 
-let pm_deg = ac2.pm_code0
-if ac4.pm_code31 < pm_deg
-  let pm_deg = ac4.pm_code31
+  * LOOP GAIN, MIDDLEBROOK'S COMBINATION
+  let loop = ({$voltage_plot}.tv*ti - 1)/({$voltage_plot}.tv + ti + 2)
+  let loop_db = db(loop)
+  let loop_deg = 180/pi*cph(loop)
+  meas ac unity when loop_db=0 fall=1
+  meas ac phase find loop_deg at=unity
+  let pm = 180 + phase
+  let dc_gain_db = loop_db[0]
+  let unity_khz = unity/1e3
+  echo code $code
+  print pm dc_gain_db unity_khz
+  if pm < const.pm_deg
+    let const.pm_deg = pm
+  end
+
+  * STEP RESPONSE
+  * V(N1) against its final value, in parts of the step. A two-pole loop at 60 degrees
+  * overshoots by 14.5% here, because the response has a zero at the second pole.
+  if $code ne 31
+    alter vprobe ac = 0
+    tran 5n 15u 0 5n
+    meas tran v_before avg v(n1) from=4u to=5u
+    meas tran v_after avg v(n1) from=13u to=15u
+    let step = v_after - v_before
+    let deviation = (time gt 5u)*(v(n1) - v_after)/step
+    let first = vecmax(deviation)
+    let overshoot = 100*first
+    let second = 0
+    if first > 0
+      let after_peak = time gt vecmax(time*(deviation ge 0.999*first))
+      let second = -100*vecmin(deviation*after_peak)
+    end
+    echo code $code
+    print step overshoot second
+    if overshoot > const.overshoot_pct
+      let const.overshoot_pct = overshoot
+    end
+    if second > const.second_peak_pct
+      let const.second_peak_pct = second
+    end
+  end
 end
-if pm_code63 < pm_deg
-  let pm_deg = pm_code63
-end
-print pm_deg
+
+setplot const
+print pm_deg overshoot_pct second_peak_pct
 .endc
 .end

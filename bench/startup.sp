@@ -1,20 +1,23 @@
-meanzero_idac startup, VDDA ramp with PD high and both loop start states
-.include ../netlist/idac_top.spice
+meanzero_idac startup, VDDA ramps from 0 with PD high, both loop start states and VDD absent
+.include loop_wells.spice
+.include idac_top_cosim.spice
 .include ../netlist/idac_analog.spice
 .include ../netlist/idac_converter.spice
-.param vdd=3.3 vdd_logic=1.2 iscale=1u force=0 logic_on=1
+.param vdd=3.3 vdd_logic=1.2 iscale=1u
 
-* The sequencer's flip-flops lose the timestep at some clock edges with the default current and
-* voltage tolerances; 0.1 nA is under 0.01 LSB, and 10 uV is far below any level measured here.
-* With trapezoidal integration they still stopped at clock edges at tt and ss, on the IREF and
-* CLK pin nodes. Gear integration, and 1 TOhm from every node to ground (rshunt, under 4 pA a
-* node, far below the 0.1 nA of abstol) for the operating point, run through at every corner.
-.option abstol=1e-10 vntol=1e-5 rshunt=1e12 method=gear
+.option abstol=1e-10 vntol=1e-5 method=gear rshunt=1e12
+
+* With VDDA at 0 V at -40 C the loop nodes float on junctions of far below 1e-20 S, and gmin
+* stepping fails on the n-well diodes; 1 TOhm from every node to ground (under 4 pA a node at
+* 3.6 V) gives the operating point in its own analysis.
+
+* The two start states run one after the other in one transient, because the sequencer's
+* co-simulation does not survive a reset. VDDA ramps over 10 us, PD is released as it passes
+* 90%, and 40 us later VDDA falls with PD high and ramps again with the loop forced low.
 
 * SUPPLIES
-* VDDA ramps over 10 us and PD is released as it passes 90%.
-Vdda vdda 0 pwl(0 0 0.1u 0 10.1u {vdd})
-Vdd vdd 0 {vdd_logic*logic_on}
+Vdda vdda 0 pwl(0 0 0.1u 0 10.1u {vdd} 43u {vdd} 44u 0 45.1u 0 55.1u {vdd})
+Vdd vdd 0 {vdd_logic}
 
 * REFERENCE AND SCALE CURRENTS
 Iref 0 refsrc 1u
@@ -27,16 +30,14 @@ Rscale scalesrc scalepin 1meg
 Vmscale scalepin iscale 0
 
 * CLOCK, POWER-DOWN AND CODE 63
-Vclk clks 0 pulse(0 {vdd_logic*logic_on} 0.5u 2n 2n 498n 1u)
+Vclk clks 0 pulse(0 {vdd_logic} 0.5u 2n 2n 498n 1u)
 Rclk clks clk 1k
-Vpd pds 0 pwl(0 {vdd_logic*logic_on} 9.1u {vdd_logic*logic_on} 9.102u 0)
+Vpd pds 0 pwl(0 {vdd_logic} 9.1u {vdd_logic} 9.102u 0 42u 0 42.002u {vdd_logic} 54.1u {vdd_logic} 54.102u 0)
 Rpd pds pd 1k
-Vcode codes 0 {vdd_logic*logic_on}
+Vcode codes 0 {vdd_logic}
 Rcode codes code 1k
 
 * CHIP ROUTING AT THE LOGIC PINS
-* A pin driven through 1 kOhm alone is a 10 ps node, on which ngspice loses its timestep at
-* clock edges; 0.2 pF is the chip-level route to the macro.
 Cpin_clk clk 0 0.2p
 Cpin_pd pd 0 0.2p
 Cpin_code code 0 0.2p
@@ -46,57 +47,77 @@ Vout outsrc 0 {vdd/2}
 Rout outsrc out 10k
 Cout out 0 10p
 
-XDUT vdda 0 vdd 0 iref iscale code code code code code code pd clk out idac_top
+XDUT vdda 0 vdd 0 iref iscale code code code code code code pd clk out idac_top_cosim
 
 * LOOP START STATE
-* With force=1 N1 is held at VSSA until the power-down switches open, so the loop
+* In the second start N1 is held at VSSA until the power-down switches open, so the loop
 * starts from its low state and not from the one that power-down leaves.
-Bforce force_on 0 V = {force} * v(xdut.xanalog.pd_a)
+Vforce force_en 0 pwl(0 0 43u 0 43.01u 1)
+Bforce force_on 0 V = v(force_en) * v(xdut.xanalog.pd_a)
 Sforce xdut.xanalog.xconv.xcore.n1 0 force_on 0 force_switch
 .model force_switch sw vt=0.5 vh=0.1 ron=1k roff=1e12
 
+* VDD ABSENT
+* A second macro whose VDDA ramps with the logic supply and every logic input at 0 V, so the
+* shifters alone must put it in power-down. A sequencer without its supply drives 0 V.
+Vdda_absent vdda_absent 0 pwl(0 0 0.1u 0 10.1u {vdd})
+Vdd_absent vdd_absent 0 0
+Iref_absent 0 iref_absent 1u
+Iscale_absent 0 iscale_absent {iscale}
+Vout_absent outsrc_absent 0 {vdd/2}
+Rout_absent outsrc_absent out_absent 10k
+Cout_absent out_absent 0 10p
+XABSENT vdda_absent 0 vdd_absent 0 iref_absent iscale_absent vdd_absent vdd_absent vdd_absent
++ vdd_absent vdd_absent vdd_absent vdd_absent vdd_absent out_absent idac_analog
+
+* N-WELL JUNCTIONS OF THE LOOP DEVICES
+XWELLS xdut.xanalog.xconv.xcore.t xdut.xanalog.xconv.n1 xdut.xanalog.xconv.isrc 0 loop_wells
+XWELLS_ABSENT xabsent.xconv.xcore.t xabsent.xconv.n1 xabsent.xconv.isrc 0 loop_wells
+
 .control
 set num_threads=1
-let settle_us = 0
-let off_worst_lsb = 0
+save i(vout) i(vmscale) i(vout_absent) i(vdda_absent) v(xabsent.pdb_a) v(xabsent.xconv.xout.rel_a)
+tran 0.2u 94u 0 20n
 
 * LOOP START STATES
-foreach start 0 1
-  alterparam force = $start
-  reset
-  save i(vout) i(vmscale)
-  tran 0.2u 40u 0 20n
-
-  meas tran final avg i(vout) from=38u to=40u
-  meas tran scale avg i(vmscale) from=38u to=40u
-  let lsb = 2*scale/63
-  let off_lsb = abs(final - scale)/lsb
-  let bad = abs(i(vout) - final) gt 0.5*lsb
-  let settle = vecmax(time*bad) - 9.1u
-  if settle < 0
-    let settle = 0
-  end
-  if settle*1e6 > settle_us
-    let settle_us = settle*1e6
-  end
-  if off_lsb > off_worst_lsb
-    let off_worst_lsb = off_lsb
-  end
-  destroy all
+* Settling is timed from each release of PD, against the value that OUT holds at its end.
+let settle_us = 0
+let off_worst_lsb = 0
+let bad_time = 0
+meas tran final_a avg i(vout) from=38u to=40u
+meas tran final_b avg i(vout) from=92u to=94u
+meas tran scale avg i(vmscale) from=38u to=40u
+let lsb = 2*scale/63
+let first = (time lt 42u)
+let second = (time gt 54.1u)
+let bad_a = first*(abs(i(vout) - final_a) gt 0.5*lsb)
+let bad_b = second*(abs(i(vout) - final_b) gt 0.5*lsb)
+let settle_a = vecmax(time*bad_a) - 9.1u
+let settle_b = vecmax(time*bad_b) - 54.1u
+if settle_a < 0
+  let settle_a = 0
 end
+if settle_b < 0
+  let settle_b = 0
+end
+let off_a = abs(final_a - scale)/lsb
+let off_b = abs(final_b - scale)/lsb
+let settle_us = settle_a*1e6
+if settle_b > settle_a
+  let settle_us = settle_b*1e6
+end
+let off_worst_lsb = off_a
+if off_b > off_a
+  let off_worst_lsb = off_b
+end
+let settle_powerdown_us = settle_a*1e6
+let settle_low_us = settle_b*1e6
 
 * VDD ABSENT
-* VDDA ramps with the logic supply and every logic pin at 0 V, so the shifters
-* alone must put the macro in power-down.
-alterparam force = 0
-alterparam logic_on = 0
-reset
-save i(vout) i(vdda) v(xdut.xanalog.pdb_a) v(xdut.xanalog.xconv.xout.rel_a)
-tran 0.2u 40u 0 20n
-meas tran bias_absent find v(xdut.xanalog.pdb_a) at=40u
-meas tran release_absent find v(xdut.xanalog.xconv.xout.rel_a) at=40u
-meas tran idd_absent avg i(vdda) from=38u to=40u
-meas tran out_absent avg i(vout) from=38u to=40u
+meas tran bias_absent find v(xabsent.pdb_a) at=40u
+meas tran release_absent find v(xabsent.xconv.xout.rel_a) at=40u
+meas tran idd_absent avg i(vdda_absent) from=38u to=40u
+meas tran out_absent avg i(vout_absent) from=38u to=40u
 let vdd_absent_bias_en_v = abs(bias_absent)
 let vdd_absent_release_v = abs(release_absent)
 let vdd_absent_idd_na = abs(idd_absent)*1e9
@@ -104,6 +125,6 @@ let vdd_absent_out_na = abs(out_absent)*1e9
 
 * A final value more than 1 LSB plus the 3% full-scale allowance from the ideal voids the figure.
 let settle_us = settle_us + 1000*(off_worst_lsb gt 1.95)
-print settle_us off_worst_lsb vdd_absent_bias_en_v vdd_absent_release_v vdd_absent_idd_na vdd_absent_out_na
+print settle_us settle_powerdown_us settle_low_us off_worst_lsb vdd_absent_bias_en_v vdd_absent_release_v vdd_absent_idd_na vdd_absent_out_na
 .endc
 .end

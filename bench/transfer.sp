@@ -1,4 +1,4 @@
-meanzero_idac transfer, DC over every code at three OUT voltages
+meanzero_idac transfer, DC over every code at three OUT voltages, one sweep out of power-down
 .include ../netlist/idac_converter.spice
 .param vdd=3.3 vdd_logic=1.2 iscale=1u
 
@@ -18,35 +18,54 @@ Iscale 0 scalesrc {iscale}
 Cscale scalesrc 0 1p
 Rscale scalesrc scalepin 1meg
 Vmscale scalepin iscale 0
+* While the power-down switches open, the input mirrors' cascodes wait for VBNC and neither pin
+* takes its current, so an ideal source would drive its node to kilovolts in DC. The diodes hold
+* it near VDDA there and are reverse biased in operation (the source side sits near 1.8 V).
+Dref refsrc vdda compliance
+Dscale scalesrc vdda compliance
+.model compliance d is=1e-15
 
-* CODE
-* The swept source sets the six code lines at VDDA level. Each line moves over half a code
-* between integers, so DC continuation follows the steering without gmin stepping, and only
-* integer codes are kept. The level shifters are left out here because a latch flipping
-* inside a DC sweep costs several seconds of gmin stepping for each code; every transient
-* testbench runs through them.
+* SWEEP PATH
+* One DC sweep carries the circuit out of power-down and through the codes at the three OUT
+* levels, so the only operating point solved from scratch is the power-down state, where every
+* loop device is off. A cold start at a live code has two wrong states to fall into (the loop
+* stuck low, or held by the start-up), and in some mismatch samples gmin and source stepping
+* failed there, leaving only ngspice's transient fallback.
+* -17 to -1    power-down switches open together, as the level shifter drives them, code 0, OUT low
+* -1 to -0.25  clamp released, as the sequencer does once the bias has settled
+* -1 to 63     code up at OUT low (code k at s = k)
+* 63 to 64     OUT from low to mid at code 63
+* 64 to 127    code down at OUT mid (code k at s = 127 - k)
+* 127 to 128   OUT from mid to high at code 0
+* 128 to 191   code up at OUT high (code k at s = 128 + k)
+* Sixteenth-code steps move a code line VDDA/8 a point. At quarter-code steps a line jumped
+* VDDA/2, Newton lost the loop and ngspice solved that point again from a cold start.
 Vsweep sweep 0 0
-Bb5 cb5 0 V = {vdd}*min(max(((v(sweep) + 16.5 - 64*floor((v(sweep) + 16.5)/64)) - 16)/0.5 + 0.5, 0), 1)*min(max((48 - (v(sweep) + 16.5 - 64*floor((v(sweep) + 16.5)/64)))/0.5 + 0.5, 0), 1)
+Bcode code 0 V = max(min(v(sweep), 63), -0.25)*(v(sweep) < 64) + (127 - v(sweep))*(v(sweep) >= 64)*(v(sweep) < 127) + max(v(sweep) - 128, 0)*(v(sweep) >= 127)
+Bpd pd_a 0 V = {vdd}*min(max((-1 - v(sweep))/16, 0), 1)
+Bpdb pdb_a 0 V = {vdd} - v(pd_a)
+Blevel level 0 V = 0.5 + ({vdd/2} - 0.5)*min(max(v(sweep) - 63, 0), 1) + ({vdd - 0.6} - {vdd/2})*min(max(v(sweep) - 127, 0), 1)
+
+* CODE LINES
+* Each line moves over half a code between integers, so DC continuation follows the steering.
+* The level shifters are left out here because a latch flipping inside a DC step costs several
+* seconds of gmin stepping; every transient testbench runs through them.
+Bb5 cb5 0 V = {vdd}*min(max(((v(code) + 16.5 - 64*floor((v(code) + 16.5)/64)) - 16)/0.5 + 0.5, 0), 1)*min(max((48 - (v(code) + 16.5 - 64*floor((v(code) + 16.5)/64)))/0.5 + 0.5, 0), 1)
 Bc5 c5 0 V = {vdd} - v(cb5)
-Bb4 cb4 0 V = {vdd}*min(max(((v(sweep) + 8.5 - 32*floor((v(sweep) + 8.5)/32)) - 8)/0.5 + 0.5, 0), 1)*min(max((24 - (v(sweep) + 8.5 - 32*floor((v(sweep) + 8.5)/32)))/0.5 + 0.5, 0), 1)
+Bb4 cb4 0 V = {vdd}*min(max(((v(code) + 8.5 - 32*floor((v(code) + 8.5)/32)) - 8)/0.5 + 0.5, 0), 1)*min(max((24 - (v(code) + 8.5 - 32*floor((v(code) + 8.5)/32)))/0.5 + 0.5, 0), 1)
 Bc4 c4 0 V = {vdd} - v(cb4)
-Bb3 cb3 0 V = {vdd}*min(max(((v(sweep) + 4.5 - 16*floor((v(sweep) + 4.5)/16)) - 4)/0.5 + 0.5, 0), 1)*min(max((12 - (v(sweep) + 4.5 - 16*floor((v(sweep) + 4.5)/16)))/0.5 + 0.5, 0), 1)
+Bb3 cb3 0 V = {vdd}*min(max(((v(code) + 4.5 - 16*floor((v(code) + 4.5)/16)) - 4)/0.5 + 0.5, 0), 1)*min(max((12 - (v(code) + 4.5 - 16*floor((v(code) + 4.5)/16)))/0.5 + 0.5, 0), 1)
 Bc3 c3 0 V = {vdd} - v(cb3)
-Bb2 cb2 0 V = {vdd}*min(max(((v(sweep) + 2.5 - 8*floor((v(sweep) + 2.5)/8)) - 2)/0.5 + 0.5, 0), 1)*min(max((6 - (v(sweep) + 2.5 - 8*floor((v(sweep) + 2.5)/8)))/0.5 + 0.5, 0), 1)
+Bb2 cb2 0 V = {vdd}*min(max(((v(code) + 2.5 - 8*floor((v(code) + 2.5)/8)) - 2)/0.5 + 0.5, 0), 1)*min(max((6 - (v(code) + 2.5 - 8*floor((v(code) + 2.5)/8)))/0.5 + 0.5, 0), 1)
 Bc2 c2 0 V = {vdd} - v(cb2)
-Bb1 cb1 0 V = {vdd}*min(max(((v(sweep) + 1.5 - 4*floor((v(sweep) + 1.5)/4)) - 1)/0.5 + 0.5, 0), 1)*min(max((3 - (v(sweep) + 1.5 - 4*floor((v(sweep) + 1.5)/4)))/0.5 + 0.5, 0), 1)
+Bb1 cb1 0 V = {vdd}*min(max(((v(code) + 1.5 - 4*floor((v(code) + 1.5)/4)) - 1)/0.5 + 0.5, 0), 1)*min(max((3 - (v(code) + 1.5 - 4*floor((v(code) + 1.5)/4)))/0.5 + 0.5, 0), 1)
 Bc1 c1 0 V = {vdd} - v(cb1)
-Bb0 cb0 0 V = {vdd}*min(max(((v(sweep) + 1 - 2*floor((v(sweep) + 1)/2)) - 0.5)/0.5 + 0.5, 0), 1)*min(max((1.5 - (v(sweep) + 1 - 2*floor((v(sweep) + 1)/2)))/0.5 + 0.5, 0), 1)
+Bb0 cb0 0 V = {vdd}*min(max(((v(code) + 1 - 2*floor((v(code) + 1)/2)) - 0.5)/0.5 + 0.5, 0), 1)*min(max((1.5 - (v(code) + 1 - 2*floor((v(code) + 1)/2)))/0.5 + 0.5, 0), 1)
 Bc0 c0 0 V = {vdd} - v(cb0)
-Vpd pd_a 0 0
-Vpdb pdb_a 0 {vdd}
-Vrel clampb_a 0 {vdd}
+Bclampb clampb_a 0 V = {vdd}*min(max((v(sweep) + 1)/0.75, 0), 1)
 
 * OUTPUT
-* The three levels sit on spare nodes, so the control block can read them.
-Vlevel_mid level_mid 0 {vdd/2}
-Vlevel_high level_high 0 {vdd - 0.6}
-Vout outsrc 0 0.5
+Vout outsrc level 0
 Rout outsrc out 10k
 Cout out 0 10p
 
@@ -59,20 +78,12 @@ set wr_vecnames
 option numdgt=7
 
 * OUT positive when sourced, which is current into Vout
-dc vsweep 0 63 0.25
-let low = i(vout)
-let vmid = v(level_mid)[0]
-alter vout dc = $&vmid
-dc vsweep 0 63 0.25
-let mid = i(vout)
-let vhigh = v(level_high)[0]
-alter vout dc = $&vhigh
-dc vsweep 0 63 0.25
-let high = i(vout)
+dc vsweep -17 191 0.0625
+let iout = i(vout)
 let scale = i(vmscale)
 
 * INTEGER CODES
-* Every fourth point of a sweep is an integer code.
+* Point n sits at s = -17 + n/16.
 setplot new
 let code = vector(64)
 let iout_low = vector(64)
@@ -81,10 +92,10 @@ let iout_high = vector(64)
 let iscale = vector(64)
 let k = 0
 while k < 64
-  let iout_low[k] = dc1.low[4*k]
-  let iout_mid[k] = dc2.mid[4*k]
-  let iout_high[k] = dc3.high[4*k]
-  let iscale[k] = dc3.scale[4*k]
+  let iout_low[k] = dc1.iout[16*(k + 17)]
+  let iout_mid[k] = dc1.iout[16*(144 - k)]
+  let iout_high[k] = dc1.iout[16*(145 + k)]
+  let iscale[k] = dc1.scale[16*(145 + k)]
   let k = k + 1
 end
 wrdata transfer.dat code iout_low iout_mid iout_high iscale

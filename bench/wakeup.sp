@@ -1,15 +1,16 @@
-meanzero_idac wakeup, OUT after power-down is released at seven codes
-.include ../netlist/idac_top.spice
+meanzero_idac wakeup, OUT after power-down is released, one code and OUT level a run
+.include loop_wells.spice
+.include idac_top_cosim.spice
 .include ../netlist/idac_analog.spice
 .include ../netlist/idac_converter.spice
-.param vdd=3.3 vdd_logic=1.2 iscale=1u code=63
+.param vdd=3.3 vdd_logic=1.2 iscale=1u code=63 outlevel=1
+.param vout={(outlevel == 0)*0.5 + (outlevel == 1)*vdd/2 + (outlevel == 2)*(vdd - 0.6)}
 
-* The sequencer's flip-flops lose the timestep at some clock edges with the default current and
-* voltage tolerances; 0.1 nA is under 0.01 LSB, and 10 uV is far below any level measured here.
-* With trapezoidal integration they still stopped at clock edges at tt and ss, on the IREF and
-* CLK pin nodes. Gear integration, and 1 TOhm from every node to ground (rshunt, under 4 pA a
-* node, far below the 0.1 nA of abstol) for the operating point, run through at every corner.
-.option abstol=1e-10 vntol=1e-5 rshunt=1e12 method=gear
+.option abstol=1e-10 vntol=1e-5 method=gear rshunt=1e12
+
+* The n-well diodes of the loop devices carry far below 1e-20 S at -40 C and gmin stepping failed
+* on them; 1 TOhm from every node to ground (under 4 pA a node at 3.6 V) gives the operating
+* point in its own analysis.
 
 * SUPPLIES
 Vdda vdda 0 {vdd}
@@ -46,8 +47,6 @@ Rd1 d1s d1 1k
 Rd0 d0s d0 1k
 
 * CHIP ROUTING AT THE LOGIC PINS
-* A pin driven through 1 kOhm alone is a 10 ps node, on which ngspice loses its timestep at
-* clock edges; 0.2 pF is the chip-level route to the macro.
 Cpin_clk clk 0 0.2p
 Cpin_pd pd 0 0.2p
 Cpin_d5 d5 0 0.2p
@@ -57,73 +56,62 @@ Cpin_d2 d2 0 0.2p
 Cpin_d1 d1 0 0.2p
 Cpin_d0 d0 0 0.2p
 
+* CODE AS A NODE
+* The control block reads the code from this node, since it can't read a parameter.
+Vcodeval codeval 0 {code}
+
 * OUTPUT
-Vout outsrc 0 {vdd/2}
+Vout outsrc 0 {vout}
 Rout outsrc out 10k
 Cout out 0 10p
 
-XDUT vdda 0 vdd 0 iref iscale d5 d4 d3 d2 d1 d0 pd clk out idac_top
+XDUT vdda 0 vdd 0 iref iscale d5 d4 d3 d2 d1 d0 pd clk out idac_top_cosim
+
+* N-WELL JUNCTIONS OF THE LOOP DEVICES
+XWELLS xdut.xanalog.xconv.xcore.t xdut.xanalog.xconv.n1 xdut.xanalog.xconv.isrc 0 loop_wells
 
 .control
 set num_threads=1
-let settle_worst_us = 0
-let glitch_lsb = 0
-let off_worst_lsb = 0
-* settle_63 stays void unless the code 63 run sets it.
-let settle_63 = 1000
+save i(vout) i(vmscale) v(codeval)
+tran 0.2u 40u 0 20n
 
-foreach code 63 1 8 31 32 55 62
-  alterparam code = $code
-  reset
-  save i(vout) i(vmscale)
-  tran 0.2u 40u 0 20n
+* The final value is checked against the ideal transfer, so a loop that never started
+* can't pass by settling to its own wrong value.
+let d = v(codeval)[0]
+meas tran final avg i(vout) from=38u to=40u
+meas tran scale avg i(vmscale) from=38u to=40u
+let lsb = 2*scale/63
+let ideal = scale*(2*d - 63)/63
+let off_lsb = abs(final - ideal)/lsb
 
-  * The final value is checked against the ideal transfer, so a loop that never started
-  * can't pass by settling to its own wrong value.
-  let d = $code
-  meas tran final avg i(vout) from=38u to=40u
-  meas tran scale avg i(vmscale) from=38u to=40u
-  let lsb = 2*scale/63
-  let ideal = scale*(2*d - 63)/63
-  let off_lsb = abs(final - ideal)/lsb
-  let bad = abs(i(vout) - final) gt 0.5*lsb
-  let settle = vecmax(time*bad) - 3u
-  if settle < 0
-    let settle = 0
-  end
-  let top = vecmax(i(vout))
-  let bottom = vecmin(i(vout))
-  let over = top - final
-  if final < 0
-    let over = top
-  end
-  let under = final - bottom
-  if final > 0
-    let under = -bottom
-  end
-  let glitch = over/lsb
-  if under > over
-    let glitch = under/lsb
-  end
-  if glitch > glitch_lsb
-    let glitch_lsb = glitch
-  end
-  if settle > settle_worst_us*1u
-    let settle_worst_us = settle*1e6
-  end
-  if off_lsb > off_worst_lsb
-    let off_worst_lsb = off_lsb
-  end
-  if d eq 63
-    let settle_63 = settle*1e6
-  end
-  destroy all
+* SETTLING FROM THE RELEASE OF PD
+let bad = abs(i(vout) - final) gt 0.5*lsb
+let settle = vecmax(time*bad) - 3u
+if settle < 0
+  let settle = 0
 end
 
-* A final value more than 1 LSB plus the 3% full-scale allowance from the ideal voids both figures.
-let void = off_worst_lsb gt 1.95
-let settle_us = settle_63 + 1000*void
-let settle_worst_us = settle_worst_us + 1000*void
-print settle_us settle_worst_us glitch_lsb off_worst_lsb
+* GLITCH
+* Charge outside the band from 0 to the final value, widened by 0.5 LSB on each side
+let high = 0.5*lsb
+if final > 0
+  let high = final + 0.5*lsb
+end
+let low = -0.5*lsb
+if final < 0
+  let low = final - 0.5*lsb
+end
+let above = (i(vout) - high)*(i(vout) gt high)
+let below = (low - i(vout))*(i(vout) lt low)
+let outside = above + below
+meas tran charge integ outside from=3u to=40u
+let glitch_fc = charge*1e15
+let glitch_lsb = vecmax(outside)/lsb
+
+* A final value more than 1 LSB plus the 3% full-scale allowance from the ideal voids the figures.
+let void = off_lsb gt 1.95
+let settle_us = settle*1e6 + 1000*void
+let glitch_fc = glitch_fc + 1000*void
+print settle_us glitch_fc glitch_lsb off_lsb
 .endc
 .end

@@ -133,3 +133,84 @@ shortest run that shows it, and each held for the plan.
        The pin table says so.
      - ``function`` stops CLK after 19 cycles, before the walk, and still steps every code.
        The Icarus testbench of ``idac_seq`` belongs to release 0.3.
+
+Review of release 0.1 and the plan for releases 0.2 and 0.3
+-----------------------------------------------------------
+
+The first six rows are the repairs asked after the review of release 0.1. Findings 8 to 12 were
+found in the revised plan. A row that is still open names its line in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - ``wakeup`` stopped with 'timestep too small' at tt and fast, 8 of 30 ``transfer`` samples
+       aborted, and the operating points of ``stability``, ``idd`` and ``transfer`` came from the
+       transient fallback.
+     - high
+     - The transient testbenches run the sequencer's RTL through d_cosim. ``transfer`` makes one
+       DC sweep out of power-down. A start-up that injects only while T is low and N1 is not
+       high (XSU, XSV). rshunt where the n-well diodes stall gmin stepping.
+     - Every run of every testbench in CI, with the fallback counted from the run logs. Samples
+       that still stop at the slow corner are listed under ``idac:spec:dnl_mismatch``.
+   * - R2
+     - One ngspice run looped over codes and OUT levels, and CI took 34 to 41 minutes.
+     - high
+     - Each code and OUT level of ``wakeup`` is a run of its own (the at lists of
+       ``wakeup_codes`` and ``wakeup_glitch``), and the transfer sweep takes about a minute.
+     - The wall time of ``.ci/run`` in the README.
+   * - R3
+     - The zero's sigma was 0.451 LSB over 22 samples.
+     - high
+     - Loop devices of 500 um2 in two halves, sink and output mirrors of 8/40.
+     - ``zero_sigma`` over 30 samples; ``doc/matching.md`` gives the contributions.
+   * - R4
+     - Glitch of 22.3 LSB at the slow corner and 7.6 to 13.2 LSB from the switch charge.
+     - high
+     - One summing node and one output switch, starved release edges, SUM parked at OUT while
+       clamped, and a 12-clock bias phase so the loop has settled at release.
+     - Project rows ``wakeup_glitch`` (macro) and ``out_release_glitch`` (output stage alone),
+       OUT at 0.5 V, VDDA/2 and VDDA - 0.6 V.
+   * - R5
+     - The n-well junctions of the loop devices (T, N1, N3) were in no view.
+     - medium
+     - ``bench/loop_wells.spice`` hangs the kit's n-well diode on each node, sized per well.
+     - ``stability``, ``wakeup``, ``startup`` and ``idd``.
+   * - R6
+     - The loop was opened in a renamed copy of the core, so the drawn core was never in it.
+     - medium
+     - MT's gate is the port NFB, joined to N1 in ``idac_converter``. The copy script is gone.
+     - ``loop_stability`` on the extracted core, ``loop_step_overshoot`` and
+       ``loop_step_ringing``.
+   * - 8
+     - tt, code 63, OUT at VDDA - 0.6 V. The PMOS switch charge (about 19 fC) reaches OUT as
+       7.6 LSB.
+     - high
+     - As R4.
+     - ``wakeup_glitch`` at every corner and OUT level.
+   * - 9
+     - CI could not fit 30 minutes with the benches as written.
+     - high
+     - As R2.
+     - README, CI wall time.
+   * - 10
+     - The reset test as planned fails a correct sequencer.
+     - medium
+     - X on D only while clamped; BIAS_EN and CLAMP checked throughout.
+     - ``logic_reset`` (release 0.3, pending).
+   * - 11
+     - The stability row never sees the drawn core.
+     - medium
+     - As R6.
+     - ``loop_stability`` with ``idac_core`` extracted.
+   * - 12
+     - A 10% overshoot check fails a loop at 60 degrees.
+     - medium
+     - V(N1) below 14.5% with no second excursion.
+     - ``loop_step_overshoot`` and ``loop_step_ringing``.

@@ -1,43 +1,49 @@
-.subckt idac_core VDDA VSSA I2A I5A ISRC O4 O6 VBP VBNC PD_A PDB_A
+.subckt idac_core VDDA VSSA I2A I5A ISRC O4 O6 VBP VBNC PD_A PDB_A N1 NFB
 * The scale source ISRC is node N3 of the loop.
 
 * TRANSLINEAR LOOP
-* Each loop device sits in its own n-well with the bulk on its source, so no body effect enters the loop.
-* W/L 160 keeps them in weak inversion from 70 nA to 1.1 uA; WL 250 um2 holds sigma(Vth) near 0.28 mV.
-XM1 VSSA N1 T T sg13_hv_pmos w=200u l=1.25u ; I1, loop device
-XM3 N1 ISRC T T sg13_hv_pmos w=200u l=1.25u ; I3, loop device
-XM2 P P N1 N1 sg13_hv_pmos w=200u l=1.25u ; I2 diode, loop device
-XM5 Q Q N1 N1 sg13_hv_pmos w=200u l=1.25u ; I5 diode, loop device
-XM4 O4 P ISRC ISRC sg13_hv_pmos w=200u l=1.25u ; I4 out, loop device
-XM6 O6 Q ISRC ISRC sg13_hv_pmos w=200u l=1.25u ; I6 out, loop device
+* Each loop device is two halves, each in its own n-well with the bulk on its source, so no body
+* effect enters the loop. W/L 160 keeps them in weak inversion from 70 nA to 1.1 uA, and 500 um2 a
+* device holds the zero's sigma from the loop near 0.18 LSB.
+XM1A VSSA N1 T T sg13_hv_pmos w=200u l=1.25u ng=20 ; I1, half of M1
+XM1B VSSA N1 T T sg13_hv_pmos w=200u l=1.25u ng=20 ; I1, half of M1
+XM3A N1 ISRC T T sg13_hv_pmos w=200u l=1.25u ng=20 ; I3, half of M3
+XM3B N1 ISRC T T sg13_hv_pmos w=200u l=1.25u ng=20 ; I3, half of M3
+XM2A P P N1 N1 sg13_hv_pmos w=200u l=1.25u ng=20 ; I2 diode, half of M2
+XM2B P P N1 N1 sg13_hv_pmos w=200u l=1.25u ng=20 ; I2 diode, half of M2
+XM5A Q Q N1 N1 sg13_hv_pmos w=200u l=1.25u ng=20 ; I5 diode, half of M5
+XM5B Q Q N1 N1 sg13_hv_pmos w=200u l=1.25u ng=20 ; I5 diode, half of M5
+XM4A O4 P ISRC ISRC sg13_hv_pmos w=200u l=1.25u ng=20 ; I4 out, half of M4
+XM4B O4 P ISRC ISRC sg13_hv_pmos w=200u l=1.25u ng=20 ; I4 out, half of M4
+XM6A O6 Q ISRC ISRC sg13_hv_pmos w=200u l=1.25u ng=20 ; I6 out, half of M6
+XM6B O6 Q ISRC ISRC sg13_hv_pmos w=200u l=1.25u ng=20 ; I6 out, half of M6
 
 * FEEDBACK DEVICE
-XMT T N1 VDDA VDDA sg13_hv_pmos w=16u l=2u ; VSD 0.17 V at ss -40 C, keeps P and Q above 0.6 V
+XMT T NFB VDDA VDDA sg13_hv_pmos w=16u l=2u ; VSD 0.17 V at ss -40 C, keeps P and Q above 0.6 V
 
 * START-UP
-* With N1 low, M1 takes all of MT's current, T sits too low for M3 to conduct, the sinks hold P and Q
-* at VSSA, and the loop stays off. A standing current into N1 is not enough: at ss -40 C the sinks
-* take it through M2 and M5 and N1 is still under 0.4 V 20 us after release. XSN senses N1 against
-* one array unit; while N1 is below its threshold XSI pulls N1 up from VDDA, and once N1 passes it
-* XSI is off by more than 0.5 V of VGS, since N1 rests at 1.32 V at ss 2.2 V -40 C.
-XSN SG N1 VSSA VSSA sg13_hv_nmos w=1u l=4u ; sensor, threshold near 0.6 V at ss -40 C for one unit
-XSL SG VBP VDDA VDDA sg13_hv_pmos w=1u l=20u ; one array unit as the sensor's load, off in power-down
-XSI VDDA SG N1 VSSA sg13_hv_nmos w=1u l=1u ; injector, tens of uA into N1 while the loop is off
+* With N1 low, M1 takes all of MT's current, T sits a VSG above N1, too low for M3 to conduct, the
+* sinks hold P and Q at VSSA, and the loop stays off. XSU pulls N1 up while T is low, and XSV in
+* series stops it while N1 is high, so neither a loop at rest nor one coming down from power-down
+* (T dragged low through the gates of M1 and M3) is fed. Both fade smoothly, so no step hands
+* the loop over, and the injection into N1 leaves I4/I6 = I2/I5 untouched.
+XSV SX N1 VDDA VDDA sg13_hv_pmos w=1u l=4u ; gate on N1, over 1 uA with N1 low at ss -40 C
+XSU N1 T SX SX sg13_hv_pmos w=100u l=0.5u ng=10 ; over 1 uA at VSG 0.7 V at ss -40 C, own well
 
 * COMPENSATION
 XCC N1 VDDA cap_cmim w=36.5u l=36.5u ; 2 pF dominant pole at N1
 
 * I2 SINK MIRROR
-* Strong-ish inversion (W/L 0.5) and WL 200 um2 keep the I2/I5 ratio sigma near 1%.
-XN2D A2 I2A VSSA VSSA sg13_hv_nmos w=10u l=20u ; input, matched to XN2O
+* W/L 0.2 at 0.57 uA (gm/I near 7) and 320 um2 put the I2 to I5 path ratio sigma near 0.57%.
+XN2D A2 I2A VSSA VSSA sg13_hv_nmos w=8u l=40u ; input, matched to XN2O
 XN2DC I2A VBNC A2 VSSA sg13_hv_nmos w=10u l=2u ; cascode, weak inversion for headroom
-XN2O B2 I2A VSSA VSSA sg13_hv_nmos w=10u l=20u ; output, sinks I2 from P
+XN2O B2 I2A VSSA VSSA sg13_hv_nmos w=8u l=40u ; output, sinks I2 from P
 XN2OC P VBNC B2 VSSA sg13_hv_nmos w=10u l=2u ; cascode
 
 * I5 SINK MIRROR
-XN5D A5 I5A VSSA VSSA sg13_hv_nmos w=10u l=20u ; input, matched to XN5O
+XN5D A5 I5A VSSA VSSA sg13_hv_nmos w=8u l=40u ; input, matched to XN5O
 XN5DC I5A VBNC A5 VSSA sg13_hv_nmos w=10u l=2u ; cascode
-XN5O B5 I5A VSSA VSSA sg13_hv_nmos w=10u l=20u ; output, sinks I5 from Q
+XN5O B5 I5A VSSA VSSA sg13_hv_nmos w=8u l=40u ; output, sinks I5 from Q
 XN5OC Q VBNC B5 VSSA sg13_hv_nmos w=10u l=2u ; cascode
 
 * POWER-DOWN
@@ -48,11 +54,4 @@ XPD4 ISRC PDB_A VDDA VDDA sg13_hv_pmos w=1u l=0.5u ; N3 high
 XPD2 I2A PD_A VSSA VSSA sg13_hv_nmos w=1u l=0.5u ; sink gate line low
 XPD3 I5A PD_A VSSA VSSA sg13_hv_nmos w=1u l=0.5u ; sink gate line low
 
-* WIRE LOADS (estimated)
-CW1 N1 VSSA 30f
-CW2 ISRC VSSA 30f
-CW3 P VSSA 20f
-CW4 Q VSSA 20f
-CW5 T VSSA 30f
-CW6 SG VSSA 10f
 .ends idac_core

@@ -1,55 +1,86 @@
 .subckt idac_out VDDA VSSA O4 O6 OUT VBNC VBPCO CLAMPB_A PD_A PDB_A
 * Low-voltage cascoded mirrors throughout, so OUT can swing from 0.5 V to VDDA - 0.6 V.
-* W/L 0.5 and WL 200 um2 put the source against sink ratio sigma near 1%.
+* NMOS at W/L 0.2 and 320 um2 put the source against sink path ratio sigma near 0.64%.
 
 * I6 SINK
-XN6D A6 O6 VSSA VSSA sg13_hv_nmos w=10u l=20u ; input, matched to XN6O
+XN6D A6 O6 VSSA VSSA sg13_hv_nmos w=8u l=40u ; input, matched to XN6O
 XN6DC O6 VBNC A6 VSSA sg13_hv_nmos w=10u l=2u ; cascode, weak inversion for headroom
-XN6O B6 O6 VSSA VSSA sg13_hv_nmos w=10u l=20u ; sinks I6
-XN6OC S6 VBNC B6 VSSA sg13_hv_nmos w=10u l=2u ; cascode, 0.35 V compliance
+XN6O B6 O6 VSSA VSSA sg13_hv_nmos w=8u l=40u ; sinks I6
+XN6OC SUM VBNC B6 VSSA sg13_hv_nmos w=10u l=2u ; cascode, 0.35 V compliance
 
 * I4 TURNAROUND
-XN4D A4 O4 VSSA VSSA sg13_hv_nmos w=10u l=20u ; input, same as the I6 side
+XN4D A4 O4 VSSA VSSA sg13_hv_nmos w=8u l=40u ; input, same as the I6 side
 XN4DC O4 VBNC A4 VSSA sg13_hv_nmos w=10u l=2u ; cascode
-XN4O B4 O4 VSSA VSSA sg13_hv_nmos w=10u l=20u ; pulls I4 from the PMOS diode
+XN4O B4 O4 VSSA VSSA sg13_hv_nmos w=8u l=40u ; pulls I4 from the PMOS diode
 XN4OC G4 VBNC B4 VSSA sg13_hv_nmos w=10u l=2u ; cascode
 
 * I4 SOURCE
 XP4D C4 G4 VDDA VDDA sg13_hv_pmos w=10u l=20u ; diode, matched to XP4O
 XP4DC G4 VBPCO C4 VDDA sg13_hv_pmos w=10u l=2u ; cascode, weak inversion for headroom
 XP4O D4 G4 VDDA VDDA sg13_hv_pmos w=10u l=20u ; sources I4
-XP4OC S4 VBPCO D4 VDDA sg13_hv_pmos w=10u l=2u ; cascode biased by VBPCO, 0.45 V compliance
+XP4OC SUM VBPCO D4 VDDA sg13_hv_pmos w=10u l=2u ; cascode biased by VBPCO, 0.45 V compliance
 
-* RELEASE
+* RELEASE LOGIC
 * OUT is connected only when the clamp is off and the bias is on, so power-down opens the path
 * even if the clamp channel came up released.
-XRN1 RELB_A CLAMPB_A NAND_A VSSA sg13_hv_nmos w=1u l=0.5u ; logic, minimum
+XRN1 HOLD CLAMPB_A NAND_A VSSA sg13_hv_nmos w=1u l=0.5u ; logic, minimum
 XRN2 NAND_A PDB_A VSSA VSSA sg13_hv_nmos w=1u l=0.5u ; logic, minimum
-XRP1 RELB_A CLAMPB_A VDDA VDDA sg13_hv_pmos w=1u l=0.5u ; logic, minimum
-XRP2 RELB_A PDB_A VDDA VDDA sg13_hv_pmos w=1u l=0.5u ; logic, minimum
-XRN3 REL_A RELB_A VSSA VSSA sg13_hv_nmos w=1u l=0.5u ; logic, minimum
-XRP3 REL_A RELB_A VDDA VDDA sg13_hv_pmos w=1u l=0.5u ; logic, minimum
+XRP1 HOLD CLAMPB_A VDDA VDDA sg13_hv_pmos w=1u l=0.5u ; logic, minimum
+XRP2 HOLD PDB_A VDDA VDDA sg13_hv_pmos w=1u l=0.5u ; logic, minimum
 
-* OUTPUT SWITCHES
-* Transmission gates, because OUT spans 0.5 V to VDDA - 0.6 V and neither device alone conducts over all of it.
-XS4N OUT REL_A S4 VSSA sg13_hv_nmos w=2u l=0.5u ; small, for leakage
-XS4P OUT RELB_A S4 VDDA sg13_hv_pmos w=2u l=0.5u ; small, for leakage
-XS6N OUT REL_A S6 VSSA sg13_hv_nmos w=2u l=0.5u ; small, for leakage
-XS6P OUT RELB_A S6 VDDA sg13_hv_pmos w=2u l=0.5u ; small, for leakage
+* RELEASE RAMPS
+* Only the release edges are starved, from the bias lines. The bias lines are off in power-down,
+* so the edges that open the output switch keep full-strength drivers.
+* RELB_A starts to fall once REL_A is high, so the NMOS half of the output switch conducts
+* before the NMOS parking amplifier, whose tail switch RELB_A gates, lets go of SUM.
+XRU1 REL_A HOLD RISE VDDA sg13_hv_pmos w=1u l=0.5u
+XRU2 RISE VBPCO VDDA VDDA sg13_hv_pmos w=1u l=22u ; IREF/7 like the bias diode, about 3 V/us
+XRD REL_A HOLD VSSA VSSA sg13_hv_nmos w=1u l=0.5u
+XCR REL_A VSSA cap_cmim w=5u l=5u ; 38 fF, a few times the switch gates it drives
+XFU RELB_A REL_A VDDA VDDA sg13_hv_pmos w=2u l=0.5u
+XFD1 RELB_A REL_A FALL VSSA sg13_hv_nmos w=1u l=0.5u
+XFD2 FALL VBNC VSSA VSSA sg13_hv_nmos w=1u l=35u ; half the VBNC diode, about 3 V/us
+XCF RELB_A VSSA cap_cmim w=5u l=5u ; 38 fF
 
-* DUMP SWITCHES
-* While clamped the two currents run to the rails, so the mirrors stay at their operating point.
-XD4 VSSA REL_A S4 VDDA sg13_hv_pmos w=2u l=0.5u ; I4 to VSSA
-XD6 VDDA RELB_A S6 VSSA sg13_hv_nmos w=2u l=0.5u ; I6 from VDDA
+* OUTPUT SWITCH
+* I4 and I6 meet at SUM, so they reach OUT through one switch and always together.
+* A transmission gate, because OUT spans 0.5 V to VDDA - 0.6 V and neither device alone conducts over all of it.
+XSN OUT REL_A SUM VSSA sg13_hv_nmos w=2u l=0.5u ; small, for leakage
+XSP OUT RELB_A SUM VDDA sg13_hv_pmos w=2u l=0.5u ; small, for leakage
+
+* PARKING AMPLIFIERS
+* While clamped, two followers hold SUM at the level of OUT, so SUM does not swing when the switch
+* closes. They need only carry I6 - I4 at code 31 and are off once released, so their offset
+* never reaches OUT. The NMOS pair covers the top of the OUT range and the PMOS pair the bottom,
+* because at the slow corner neither covers all of it.
+* The input pairs are small, since each gate on OUT couples charge into the pin as the tails come up.
+* The tails are small too. While the switch closes, an amplifier's offset times its gm flows into OUT.
+XAN1 NLOAD OUT NTAIL VSSA sg13_hv_nmos w=2u l=1u
+XAN2 SUM SUM NTAIL VSSA sg13_hv_nmos w=2u l=1u
+XAN3 NLOAD NLOAD VDDA VDDA sg13_hv_pmos w=2u l=4u
+XAN4 SUM NLOAD VDDA VDDA sg13_hv_pmos w=2u l=4u
+XANT1 NTAIL VBNC NSWITCH VSSA sg13_hv_nmos w=0.35u l=35u ; 50 nA, three times the code 31 imbalance
+XANT2 NSWITCH RELB_A VSSA VSSA sg13_hv_nmos w=1u l=0.5u
+XAP1 PLOAD OUT PTAIL VDDA sg13_hv_pmos w=2u l=1u
+XAP2 SUM SUM PTAIL VDDA sg13_hv_pmos w=2u l=1u
+XAP3 PLOAD PLOAD VSSA VSSA sg13_hv_nmos w=2u l=4u
+XAP4 SUM PLOAD VSSA VSSA sg13_hv_nmos w=2u l=4u
+XAPT1 PTAIL VBPCO PSWITCH VDDA sg13_hv_pmos w=0.35u l=22u ; 50 nA
+XAPT2 PSWITCH REL_A VDDA VDDA sg13_hv_pmos w=1u l=0.5u
+
+* Once released, the amplifiers' inner nodes float and the operating point of the stage turns
+* singular. XAPS keeps drawing a little of the PMOS tail, and once the tail is off it takes PTAIL
+* to VSSA over a few us, slowly because XAP1 couples PTAIL into OUT. The other nodes get devices
+* that stay off and only leak, which is enough for the operating point.
+XAPS PTAIL VBNC VSSA VSSA sg13_hv_nmos w=0.3u l=150u ; about 10 nA
+XANL1 NTAIL VDDA VDDA VDDA sg13_hv_pmos w=5u l=0.5u ; always off
+XANL2 NSWITCH VSSA VSSA VSSA sg13_hv_nmos w=5u l=0.5u ; always off
+XANL3 NLOAD VDDA VDDA VDDA sg13_hv_pmos w=5u l=0.5u ; always off
+XAPL2 PSWITCH VDDA VDDA VDDA sg13_hv_pmos w=5u l=0.5u ; always off
+XAPL3 PLOAD VSSA VSSA VSSA sg13_hv_nmos w=5u l=0.5u ; always off
 
 * POWER-DOWN
 XPD1 O6 PD_A VSSA VSSA sg13_hv_nmos w=1u l=0.5u ; sink gate line low
 XPD2 O4 PD_A VSSA VSSA sg13_hv_nmos w=1u l=0.5u ; turnaround gate line low
 XPD3 G4 PDB_A VDDA VDDA sg13_hv_pmos w=1u l=0.5u ; source gate line high
-
-* WIRE LOADS (estimated)
-CW1 O4 VSSA 40f
-CW2 O6 VSSA 40f
-CW3 G4 VSSA 20f
-CW4 OUT VSSA 50f
 .ends idac_out

@@ -8,7 +8,8 @@ module idac_seq (
     output logic [5:0] CODE
 );
 
-    localparam logic [5:0] MIDSCALE = 6'd31;
+    localparam logic [5:0] MIDSCALE    = 6'd31;
+    localparam logic [3:0] BIAS_CLOCKS = 4'd12;  // the loop settles about 10 us after BIAS_EN
 
     logic [1:0] release_sync;  // PD release synchroniser
     logic [3:0] bias_count;    // clocks of the bias phase
@@ -25,7 +26,7 @@ module idac_seq (
     assign BIAS_EN = release_sync[1];
 
     // BIAS PHASE
-    // The count stops at 8 and never wraps. The clamp then stays released until PD.
+    // The count stops at BIAS_CLOCKS and never wraps. The clamp then stays released until PD.
     always_ff @(posedge CLK or posedge PD) begin
         if (PD)
             bias_count <= '0;
@@ -33,7 +34,7 @@ module idac_seq (
             bias_count <= bias_count + 4'd1;
     end
 
-    assign released = bias_count[3];
+    assign released = (bias_count == BIAS_CLOCKS);
     assign CLAMP    = !released;
 
     // CODE HOLD

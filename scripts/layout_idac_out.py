@@ -1,0 +1,352 @@
+import os
+import shutil
+import sys
+import tempfile
+
+# DEVICE SIZES
+# Sizes in um, as in netlist/idac_out.spice. Fingers stay at 10 um or less.
+# gate, input drain, output drain, rail, half w, l; each device of a mirror is drawn as two halves
+MIRRORS = {
+    "I4 turnaround": ("nmosHV", "O4", "A4", "B4", "VSSA", 4, 40),  # XN4D, XN4O (8/40)
+    "I6 sink": ("nmosHV", "O6", "A6", "B6", "VSSA", 4, 40),  # XN6D, XN6O (8/40)
+    "I4 source": ("pmosHV", "G4", "C4", "D4", "VDDA", 5, 20),  # XP4D, XP4O (10/20)
+}
+MIM_SIDE = 5  # XCR, XCF
+
+# drain, gate, source, w, l, fingers
+CASCODES = {
+    "I6 sink": {
+        "XN6DC": ("O6", "VBNC", "A6", 10, 2, 1),
+        "XN6OC": ("SUM", "VBNC", "B6", 10, 2, 1),
+    },
+    "I4 turnaround": {
+        "XN4DC": ("O4", "VBNC", "A4", 10, 2, 1),
+        "XN4OC": ("G4", "VBNC", "B4", 10, 2, 1),
+    },
+    "I4 source": {
+        "XP4OC": ("SUM", "VBPCO", "D4", 10, 2, 1),
+        "XP4DC": ("G4", "VBPCO", "C4", 10, 2, 1),
+    },
+}
+NMOS_LONG = {
+    "XANT1": ("NTAIL", "VBNC", "NSWITCH", 0.35, 35, 1),
+    "XFD2": ("FALL", "VBNC", "VSSA", 1, 35, 1),
+}
+# The release devices sit at the facing ends of these two groups, so REL_A and RELB_A stay short
+NMOS_SWITCHES = {
+    "XPD1": ("O6", "PD_A", "VSSA", 1, 0.5, 1),
+    "XPD2": ("O4", "PD_A", "VSSA", 1, 0.5, 1),
+    "XRN2": ("NAND_A", "PDB_A", "VSSA", 1, 0.5, 1),
+    "XRN1": ("HOLD", "CLAMPB_A", "NAND_A", 1, 0.5, 1),
+    "XAPL3": ("PLOAD", "VSSA", "VSSA", 5, 0.5, 1),
+    "XAP3": ("PLOAD", "PLOAD", "VSSA", 2, 4, 1),
+    "XAP4": ("SUM", "PLOAD", "VSSA", 2, 4, 1),
+    "XAN2": ("SUM", "SUM", "NTAIL", 2, 1, 1),
+    "XAN1": ("NLOAD", "OUT", "NTAIL", 2, 1, 1),
+    "XANL2": ("NSWITCH", "VSSA", "VSSA", 5, 0.5, 1),
+    "XANT2": ("NSWITCH", "RELB_A", "VSSA", 1, 0.5, 1),
+    "XFD1": ("RELB_A", "REL_A", "FALL", 1, 0.5, 1),
+    "XRD": ("REL_A", "HOLD", "VSSA", 1, 0.5, 1),
+    "XSN": ("OUT", "REL_A", "SUM", 2, 0.5, 1),
+}
+NMOS_TRICKLE = {
+    "XAPS": ("PTAIL", "VBNC", "VSSA", 0.3, 150, 1),
+}
+PMOS_SMALL = {  # one finger each, in one n-well on VDDA
+    "XSP": ("OUT", "RELB_A", "SUM", 2, 0.5, 1),
+    "XFU": ("RELB_A", "REL_A", "VDDA", 2, 0.5, 1),
+    "XAPT2": ("PSWITCH", "REL_A", "VDDA", 1, 0.5, 1),
+    "XRU1": ("REL_A", "HOLD", "RISE", 1, 0.5, 1),
+    "XRU2": ("RISE", "VBPCO", "VDDA", 1, 22, 1),
+    "XAP1": ("PLOAD", "OUT", "PTAIL", 2, 1, 1),
+    "XAP2": ("SUM", "SUM", "PTAIL", 2, 1, 1),
+    "XAN4": ("SUM", "NLOAD", "VDDA", 2, 4, 1),
+    "XAN3": ("NLOAD", "NLOAD", "VDDA", 2, 4, 1),
+    "XANL3": ("NLOAD", "VDDA", "VDDA", 5, 0.5, 1),
+    "XAPT1": ("PTAIL", "VBPCO", "PSWITCH", 0.35, 22, 1),
+    "XAPL2": ("PSWITCH", "VDDA", "VDDA", 5, 0.5, 1),
+    "XANL1": ("NTAIL", "VDDA", "VDDA", 5, 0.5, 1),
+    "XRP1": ("HOLD", "CLAMPB_A", "VDDA", 1, 0.5, 1),
+    "XRP2": ("HOLD", "PDB_A", "VDDA", 1, 0.5, 1),
+    "XPD3": ("G4", "PDB_A", "VDDA", 1, 0.5, 1),
+}
+CAPACITORS = {"XCR": ("REL_A", "VSSA"), "XCF": ("RELB_A", "VSSA")}  # top plate, bottom plate
+
+PORTS = ["VDDA", "VSSA", "O4", "O6", "OUT", "VBNC", "VBPCO", "CLAMPB_A", "PD_A", "PDB_A"]
+
+# The kit's PCell library writes module copies to the temp folder, so each run gets its own
+os.environ["TMPDIR"] = tempfile.mkdtemp(prefix="layout_idac_out_")
+tempfile.tempdir = os.environ["TMPDIR"]
+
+KIT = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout")
+sys.path += [f"{KIT}/python", f"{KIT}/python/pycell4klayout-api/source/python"]
+import pya  # noqa: E402
+import sg13g2_pycell_lib  # noqa: E402,F401
+
+LAYERS = {
+    "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "m1": (8, 0), "via1": (19, 0),
+    "m2": (10, 0), "via2": (29, 0), "m3": (30, 0), "m3pin": (30, 2), "via3": (49, 0),
+    "m4": (50, 0), "via4": (66, 0), "m5": (67, 0), "topvia1": (125, 0), "tm1": (126, 0),
+    "nwell": (31, 0), "tgo": (44, 0),
+}
+
+layout = pya.Layout()
+layout.dbu = 0.001
+top = layout.create_cell("idac_out")
+
+
+def box(layer, x0, y0, x1, y1):
+    top.shapes(layout.layer(*LAYERS[layer])).insert(
+        pya.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
+
+
+def square(layer, x, y, size):
+    box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+
+def place(pcell, x, y, **params):
+    cell = layout.create_cell(pcell, "SG13_dev", params)
+    if cell is None or cell.bbox().empty():
+        raise SystemExit(f"PCell {pcell} {params} drew nothing")
+    top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(x, y)))
+
+
+def cont(x, y):
+    square("cont", x, y, 0.16)
+
+
+def via(level, x, y):
+    lower, upper = {1: ("m1", "m2"), 2: ("m2", "m3"), 3: ("m3", "m4"), 4: ("m4", "m5")}[level]
+    square(f"via{level}", x, y, 0.19)
+    square(lower, x, y, 0.4)
+    square(upper, x, y, 0.4)
+
+
+def tap(kind, x0, y0, x1, y1):
+    place(kind, x0, y0, w=f"{x1 - x0:.2f}u", l=f"{y1 - y0:.2f}u")
+
+
+def check_finger(name, w, fingers):
+    if not 0.3 <= w / fingers <= 10:
+        raise SystemExit(f"{name}: finger of {w / fingers:.2f} um, keep it within 0.3 to 10 um")
+
+
+# CHANNEL
+# Horizontal Metal3 tracks between the two device rows, reached by vertical Metal2 stubs
+# (Metal4 from the MIM capacitors). The matched rows lie below, everything else above, so
+# nets of the lower row take the lowest tracks and those of the upper row the highest.
+# REL_A and RELB_A take the top two because the release timing shifts with a few fF on them.
+TRACKS = ["A6", "B6", "A4", "B4", "C4", "D4", "O6", "O4", "G4", "VBNC", "VBPCO", "SUM", "PTAIL",
+          "VSSA", "OUT", "VDDA", "PD_A", "PDB_A", "CLAMPB_A", "NAND_A", "RISE", "FALL", "NTAIL",
+          "NSWITCH", "NLOAD", "PSWITCH", "PLOAD", "HOLD", "RELB_A", "REL_A"]
+TRACK_PITCH = 1.2
+track_y = {net: TRACK_PITCH * i for i, net in enumerate(TRACKS)}
+CHANNEL_TOP = track_y[TRACKS[-1]]
+track_taps = {}
+stubs = []
+
+
+def tap_track(net, x, layer_from="m2"):
+    via(2 if layer_from == "m2" else 3, x, track_y[net])
+    track_taps.setdefault(net, []).append(x)
+    return track_y[net]
+
+
+def stub(x, y, net):
+    target = tap_track(net, x)
+    box("m2", x - 0.2, y - 0.2, x + 0.2, target + (0.2 if target > y else -0.2))
+    stubs.append((x, min(y, target) - 0.2, max(y, target) + 0.2, net))
+
+
+def check_stubs():
+    clashes = []
+    for i, (x1, low1, high1, net1) in enumerate(stubs):
+        for x2, low2, high2, net2 in stubs[i + 1:]:
+            # Stubs of one net that meet at a track clash too unless they line up exactly
+            close = abs(x1 - x2) < 1.0 and (net1 != net2 or abs(x1 - x2) > 0.001)
+            if close and low1 < high2 + 0.6 and low2 < high1 + 0.6:
+                clashes.append(f"{net1} at x={x1:.2f} and {net2} at x={x2:.2f}")
+    if clashes:
+        raise SystemExit("stub clashes: " + "; ".join(clashes))
+
+
+def draw_tracks():
+    for net, xs in track_taps.items():
+        y = track_y[net]
+        box("m3", min(xs) - 0.2, y - 0.2, max(xs) + 0.2, y + 0.2)
+
+
+# MATCHED MIRRORS
+def mirror_stack(x0, y0, kind, gate, input_drain, output_drain, rail, width, length):
+    """Halves stacked as dummy A B B A dummy, a tap strip on the rail under each row."""
+    check_finger(f"{gate} mirror half", width, 1)
+    tap_kind = "ptap1" if kind == "nmosHV" else "ntap1"
+    spine = {gate: x0 - 4.0, rail: x0 - 2.4,
+             input_drain: x0 + length + 2.2, output_drain: x0 + length + 3.6}
+    rows = ["dummy", input_drain, output_drain, output_drain, input_drain, "dummy"]
+    row_pitch = width + 3.7
+    drain_strip = x0 + length + 0.45
+    for r, drain in enumerate(rows + [None]):
+        base = y0 + row_pitch * r
+        tap(tap_kind, x0 + 0.5, base, x0 + length + 0.2, base + 1.0)
+        box("m1", x0 - 2.6, base + 0.25, x0 + 1.0, base + 0.75)
+        via(1, spine[rail], base + 0.5)
+        if drain is None:
+            break
+        place(kind, x0, base + 2.0, w=f"{width:g}u", l=f"{length:g}u", ng=1)
+        gate_y = base + 2.0 + width
+        middle = base + 2.0 + width / 2
+        box("poly", x0 + 0.34, gate_y, x0 + length + 0.34, gate_y + 1.0)
+        for k in range(int(length) - 1):
+            cont(x0 + 1.0 + k, gate_y + 0.5)
+        box("m1", x0 + 0.8, gate_y + 0.3, x0 + length - 0.1, gate_y + 0.7)
+
+        box("m1", x0 - 2.6, middle - 0.25, x0 + 0.23, middle + 0.25)
+        via(1, spine[rail], middle)
+        if drain == "dummy":
+            box("m1", x0 - 2.6, gate_y + 0.3, x0 + 0.8, gate_y + 0.7)
+            via(1, spine[rail], gate_y + 0.5)
+            box("m1", drain_strip, middle - 0.25, drain_strip + 0.55, gate_y + 0.7)
+            box("m1", x0 + length - 0.1, gate_y + 0.3, drain_strip + 0.55, gate_y + 0.7)
+        else:
+            box("m1", x0 - 4.2, gate_y + 0.3, x0 + 0.8, gate_y + 0.7)
+            via(1, spine[gate], gate_y + 0.5)
+            box("m1", drain_strip, middle - 0.25, spine[drain] + 0.2, middle + 0.25)
+            via(1, spine[drain], middle)
+
+    if kind == "pmosHV":
+        top_tap = y0 + row_pitch * len(rows) + 1.0
+        box("nwell", x0 - 0.62, y0 - 0.62, x0 + length + 0.68 + 0.62, top_tap + 0.62)
+
+    stub(spine[rail], y0 + 0.5, rail)
+    stub(spine[gate], y0 + row_pitch + 2.5 + width, gate)
+    stub(spine[input_drain], y0 + row_pitch + 2.0 + width / 2, input_drain)
+    stub(spine[output_drain], y0 + 2 * row_pitch + 2.0 + width / 2, output_drain)
+    return x0 + length + 3.6 + 4.0, y0 + row_pitch * len(rows) + 1.0
+
+
+# SINGLE DEVICES
+def single_finger(kind, x, y, name, drain, gate, source, w, l, fingers):
+    """One finger, gate contacted above, source and drain jogged out to stubs at its sides."""
+    if fingers != 1:
+        raise SystemExit(f"{name}: drawn with one finger only")
+    check_finger(name, w, 1)
+    place(kind, x, y, w=f"{w:g}u", l=f"{l:g}u", ng=1)
+    active = l + 0.68
+    gate_x = x + 0.34 + l / 2
+    box("poly", x + 0.34, y + w, x + 0.34 + l, y + w + 0.9)
+    cont(gate_x, y + w + 0.5)
+    box("m1", gate_x - 0.2, y + w + 0.3, gate_x + 0.2, y + w + 1.5)
+    via(1, gate_x, y + w + 1.2)
+    stub(gate_x, y + w + 1.2, gate)
+
+    middle = y + w / 2
+    box("m1", x - 1.2, middle - 0.25, x + 0.23, middle + 0.25)
+    via(1, x - 1.0, middle)
+    stub(x - 1.0, middle, source)
+    box("m1", x + active - 0.23, middle - 0.25, x + active + 1.2, middle + 0.25)
+    via(1, x + active + 1.0, middle)
+    stub(x + active + 1.0, middle, drain)
+    return x + active + 3.6
+
+
+def nmos_group(x, y, devices):
+    """NMOS in a line over a p-tap strip on VSSA."""
+    start = x
+    x += 3.0
+    for name, nets in devices.items():
+        x = single_finger("nmosHV", x, y, name, *nets)
+    tap("ptap1", start, y - 2.0, x - 1.0, y - 1.0)
+    via(1, start + 0.5, y - 1.5)
+    stub(start + 0.5, y - 1.5, "VSSA")
+    return x
+
+
+def pmos_group(x, y, devices):
+    """One-finger PMOS in one n-well on VDDA over an n-tap strip, the bulk of every PMOS here."""
+    right = x + 3.0
+    tallest = 0.0
+    for name, nets in devices.items():
+        right_next = single_finger("pmosHV", right, y, name, *nets)
+        tallest = max(tallest, nets[3])
+        last_active_end = right + nets[4] + 0.68
+        right = right_next
+    tap("ntap1", x, y - 2.0, last_active_end, y - 1.0)
+    via(1, x + 0.5, y - 1.5)
+    stub(x + 0.5, y - 1.5, "VDDA")
+    box("nwell", x - 0.62, y - 2.62, last_active_end + 0.62, y + tallest + 0.62)
+    return right
+
+
+# RAMP CAPACITORS
+def mim_capacitor(x, y, top_net, bottom_net):
+    """Bottom plate out to the left and top plate out to the right, each down a Metal4 line."""
+    place("cmim", x, y, w=f"{MIM_SIDE:g}u", l=f"{MIM_SIDE:g}u")
+    low = y + MIM_SIDE / 2 - 1.5
+    box("m5", x - 4.0, low, x, low + 2.0)
+    via(4, x - 3.0, low + 1.0)
+    box("m4", x - 3.2, low + 1.0, x - 2.8, track_y[bottom_net])
+    tap_track(bottom_net, x - 3.0, layer_from="m4")
+
+    right = x + MIM_SIDE
+    box("tm1", right, low, right + 5.5, low + 3.0)
+    box("m5", right + 3.5, low, right + 5.5, low + 3.0)
+    square("topvia1", right + 4.5, low + 2.2, 0.42)
+    via(4, right + 4.5, low + 0.6)
+    box("m4", right + 4.3, low + 0.6, right + 4.7, track_y[top_net])
+    tap_track(top_net, right + 4.5, layer_from="m4")
+    return right + 8.0
+
+
+# TOP LEVEL
+def build():
+    # matched rows below the channel, cascodes beside their mirror and next to the channel;
+    # the two SUM cascodes meet in the middle
+    below = -70.0
+    cascode_y = -16.0
+    x, _ = mirror_stack(6.0, below, *MIRRORS["I4 turnaround"])
+    x = nmos_group(x + 1.0, cascode_y, CASCODES["I4 turnaround"]) + 6.0
+    x, _ = mirror_stack(x, below, *MIRRORS["I6 sink"])
+    x = nmos_group(x + 1.0, cascode_y, CASCODES["I6 sink"])
+    x = pmos_group(x + 3.0, cascode_y, CASCODES["I4 source"]) + 4.0
+    x, highest = mirror_stack(x, below, *MIRRORS["I4 source"])
+    nmos_group(x + 2.0, below + 2.0, NMOS_TRICKLE)
+    if highest > -4.0:
+        raise SystemExit(f"matched rows reach y={highest:.1f}, into the channel")
+
+    # release logic, ramps, switch, parking amplifiers and power-down above the channel, with the
+    # ramp capacitors over the facing ends of the two groups
+    # The row starts at x = 10 because that keeps its stubs clear of those of the matched rows,
+    # which check_stubs confirms. Moving either row means finding a new start.
+    above = CHANNEL_TOP + 4.0
+    x = nmos_group(10.0, above, NMOS_LONG)
+    x = nmos_group(x + 4.0, above, NMOS_SWITCHES)
+    cap_x = x - 14.0
+    pmos_group(x + 4.0, above, PMOS_SMALL)
+    for top_net, bottom_net in CAPACITORS.values():
+        cap_x = mim_capacitor(cap_x, above + 9.0, top_net, bottom_net) + 4.0
+
+    check_stubs()
+    draw_tracks()
+
+    for net in PORTS:
+        y = track_y[net]
+        x_pin = min(track_taps[net])
+        box("m3pin", x_pin - 0.2, y - 0.2, x_pin + 0.2, y + 0.2)
+        top.shapes(layout.layer(*LAYERS["m3pin"])).insert(pya.DText(net, x_pin, y))
+
+    # Every device is 3.3 V, so one ThickGateOx covers the cell
+    bbox = top.dbbox()
+    box("tgo", bbox.left - 1.0, bbox.bottom - 1.0, bbox.right + 1.0, bbox.top + 1.0)
+
+    os.makedirs("build/gds", exist_ok=True)
+    layout.write("build/gds/idac_out.gds")
+    print(f"idac_out {bbox.width():.1f} x {bbox.height():.1f} um")
+
+
+if os.path.exists("build/gds/idac_out.gds"):
+    os.remove("build/gds/idac_out.gds")
+try:
+    build()
+finally:
+    shutil.rmtree(os.environ["TMPDIR"], ignore_errors=True)

@@ -35,10 +35,10 @@ Mode" (P. Vinodhini, C. Anandhan), section II.
 | idac_refmirror | netlist/idac_refmirror.spice | cascoded NMOS input mirror for IREF, array gate and cascode bias, VBNC and VBPCO |
 | idac_scalemirror | netlist/idac_scalemirror.spice | cascoded NMOS input mirror for ISCALE, 7:8 PMOS source of ISRC |
 | idac_array | netlist/idac_array.spice | 72 cascoded PMOS units, binary groups with differential switches, 2 x 4.5 standing units (written by scripts/gen_array.py) |
-| idac_core | netlist/idac_core.spice | M1 to M6, feedback device MT, start-up current, I2 and I5 sink mirrors, 2 pF MIM at N1 |
-| idac_out | netlist/idac_out.spice | cascoded sink and source mirrors, dump switches, transmission gates to OUT |
+| idac_core | netlist/idac_core.spice | M1 to M6 in two halves each, feedback device MT (gate on port NFB), start-up injector, I2 and I5 sink mirrors, 2 pF MIM at N1; drawn by scripts/layout_idac_core.py |
+| idac_out | netlist/idac_out.spice | cascoded sink and source mirrors meeting at one node, starved release edges, parking followers, one transmission gate to OUT |
 | idac_lshv | netlist/idac_lshv.spice | VDD to VDDA level shifter with a defined state while VDD is absent |
-| idac_seq | rtl/idac_seq.sv | wake-up sequencer, synthesised to kit cells by scripts/synth_seq.tcl |
+| idac_seq | rtl/idac_seq.sv | wake-up sequencer, synthesised to kit cells by scripts/synth_seq.tcl for the macro netlist |
 | idac_converter | netlist/idac_converter.spice | every analog block but the level shifters |
 | idac_analog | netlist/idac_analog.spice | idac_converter and the eight level shifters |
 | idac_top | netlist/idac_top.spice | idac_analog and idac_seq |
@@ -94,24 +94,40 @@ and bits that change at different times pass through intermediate codes for the 
 
 In power-down every NMOS gate line is pulled to VSSA, every PMOS gate line to VDDA, IREF and
 ISCALE are shunted to VSSA, and OUT is disconnected. PD clears the sequencer asynchronously.
-When PD falls the sequencer passes it through two flip-flops and asserts BIAS_EN. For 8 clocks it
-holds the array at code 31 while the dump switches carry the output stage's currents to the
-rails. It then applies D and releases the clamp in the same clock.
+When PD falls the sequencer passes it through two flip-flops and asserts BIAS_EN. For 12 clocks it
+holds the array at code 31 while the loop and the bias lines settle. The output stage's two
+currents meet at one node, which two small followers park at OUT's level while the clamp is on.
+The sequencer then applies D and releases the clamp in the same clock, and the release edges
+are current-starved (about 3 V/us), so the switch charge leaves as a current inside the glitch
+band.
 
 With VDD absent the level shifters come up with OUT low, so BIAS_EN reads low and the macro is in
 power-down. The clamp channel then reads released, but OUT stays disconnected, because the
-output transmission gates close only when both the clamp is off and the bias is on.
+output switch closes only when both the clamp is off and the bias is on.
+
+## Simulation
+
+The testbenches are plain ngspice decks in bench/, run by `signoff` at the corners of
+signoff/idac.limits.toml. The transient testbenches (function, wakeup, startup) run the
+sequencer's RTL inside ngspice through the d_cosim code model with Icarus, while every analog
+block stays transistors: ngspice 45 loses the timestep on the kit's flip-flops after a rejected
+step. The macro netlist idac_top keeps the sequencer synthesised to the kit's cells.
+idac_core is simulated from its extracted layout in every testbench. The n-well junctions of the
+loop devices, which neither the device model nor the extraction holds, are added in the
+testbenches from the kit's diode model. `make crossings` runs the shortest testbenches at the
+crossings of the supply, temperature and passive ranges (doc/crossings.md).
 
 ## Use
 
-The project needs ngspice, Yosys with read_slang, Python 3 with pytest, and `signoff`, the
-sign-off command installed on the design machines. `.ci/run` installs what pip and apt can
+The project needs ngspice, Yosys with read_slang, Icarus Verilog, KLayout's Python module with
+the kit's PCells, Python 3 with pytest, and `signoff`, the sign-off command installed on the
+design machines. `.ci/run` installs what pip and apt can
 provide and checks that the others are present.
 
 | command | what it does |
 |---|---|
-| `make` | synthesises the sequencer to build/idac_seq.spice and writes the opened-loop core for the stability testbench |
-| `make test` | runs pytest on the measurement code, then `signoff run signoff/idac.toml` |
+| `make` | synthesises the sequencer to build/idac_seq.spice, compiles its RTL for d_cosim and draws the core layout into build/gds |
+| `make test` | runs pytest, our own LU.b and wide-metal check on each layout, then `signoff run` on signoff/idac_core.toml, signoff/idac_out.toml and signoff/idac.toml |
 
 The last line of `signoff run` is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN
 means every failure is on the list of open items in `signoff/pending`, which also lists every row,

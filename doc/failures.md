@@ -1,6 +1,6 @@
 # Design failures
 
-Each entry is a failure met while building release 0.1, with its cause and the fix now in the design.
+Each entry is a failure met while building the macro, with its cause and the fix now in the design.
 
 ## Translinear loop stuck with N1 low
 With N1 forced to VSSA as power-down released, OUT stayed near 0 at code 63 at tt and ss
@@ -93,7 +93,9 @@ end of the 8-clock bias phase. The gate line of the I4 source mirror (G4, about 
 0.2 V above its level; the source mirror delivers almost nothing, its cascode node has drifted
 below VSSA while the mirror was off, and the sink side takes I6 from OUT until both recover. Not
 fixed in this release: the bias lines must reach their levels sooner at the slow corner, or the
-source mirror must be held near its operating point in power-down. It stands in the open items.
+source mirror must be held near its operating point in power-down. Release 0.2 fixed it with a
+longer bias phase and a new release path (see 'Release while the loop still slewed' and 'Output
+switch charge and dump nodes at release' below).
 
 ## Sequencer transients that stop at a logic edge
 With the kit's standard cells, ngspice stops now and then with 'timestep too small' in the middle
@@ -104,3 +106,56 @@ none of 30 with 1 pF on the pins. With the whole sequencer and 1 pF pins, 1 of 3
 Raising itl4, turning off bypass, or the Sparse solver in place of KLU did not remove it. A given
 deck at a given corner always stops at the same point, so a run that stops is listed in the
 open items; the cause in the device models is not found yet.
+
+The cause was found later in ngspice itself, which evaluates the PSP devices at the previous
+iteration's solution and does not restore it after a rejected time step, so a retry starts from
+the rejected state and drifts to NaN. No option cures it. The transient testbenches now run the
+sequencer's RTL through ngspice's d_cosim code model with Icarus (bench/idac_top_cosim.spice),
+with the analog blocks as transistors, and every wakeup, function and startup run finishes.
+
+## Start-up current that held the loop
+The first injector of release 0.2, one PMOS from VDDA into N1 with its gate on T, fades as T
+rises, but T also falls when the loop is held off from the other side. In the `transfer`
+testbench at the slow corner the operating point of mismatch sample 21 landed in a state where
+that injector alone fed N1 (N1 1.73 V, T 1.39 V, M1 and M3 off, OUT still right by accident), and
+with OUT at 1.6 V in the loop's stuck state (N1 0.62 V, T 1.49 V, P and Q near VSSA), because at
+VSG 0.71 V a 10/1 device could not lift N1 against the sinks. In the `wakeup` testbench the gate
+coupling of M1 and M3 dragged T below N1 as N1 came down from VDDA, the injector fought the loop,
+and N1 settled about 6 us late. XSV, a 1/4 PMOS with its gate on N1, now sits in series, so
+nothing is injected while N1 is high, and XSU is 100/0.5 in its own well, so it lifts N1 out of
+the stuck state at the slow corner.
+
+## Release while the loop still slewed
+Sizing for the zero's sigma doubled the loop devices (two 200/1.25 halves each) and lengthened
+the mirrors to 8/40, so the gate lines took longer to settle after power-down. With the 8-clock
+bias phase the clamp opened at 12.5 us at tt while N1 and P were still falling, and OUT sank
+9.6 LSB before it rose (wakeup, tt, code 63). The bias phase is now 12 clocks, so the clamp
+opens at 16.5 us, after the loop has settled (N1 within 1 mV by about 14.5 us at tt).
+
+## Operating points that stopped on the n-well diodes
+With the kit's n-well diodes on T, N1 and N3, the operating points of `startup` (VDDA at 0 V,
+-40 C), `wakeup` at the slow corner and `stability` failed gmin and source stepping, the trouble
+named in one of those diodes, whose conductance there is far below 1e-20 S. The testbenches that
+carry them set rshunt=1e12 (1 TOhm from every node to ground, under 4 pA a node), and the
+operating points converge in their own analysis.
+
+## Cold starts in the DC transfer
+Each of the three DC sweeps of `transfer` began with an operating point from scratch at a live
+code. In 5 of 30 mismatch samples at tt, gmin and source stepping failed there and only the
+transient fallback converged, and at the slow corner such a start landed in a wrong state. The
+testbench now makes one sweep that starts in power-down, where every loop device is off, opens
+the power-down switches, releases the clamp, and walks the codes up at OUT low, down at OUT mid
+and up at OUT high, with OUT moved between levels at the end codes. Ideal sources in IREF and
+ISCALE drove their nodes to kilovolts in DC while the input cascodes waited for VBNC, so each now
+has a diode to VDDA that is reverse biased in operation.
+
+## Output switch charge and dump nodes at release
+The glitch of release 0.1 had three causes: the channel charge of the output switches (about
+19 fC of one sign near either end of the OUT range), the dump nodes parked a threshold from the
+rails, and the two currents reaching OUT through separate switches. In `out_release` (output
+stage alone) the glitch charge was 7 to 50 fC. I4 and I6 now meet at one node, SUM, with one
+transmission gate to OUT, the release edges are current-starved from the bias lines (about
+3 V/us into 38 fF), and two small followers park SUM at OUT's level while the clamp is on. The
+first version had a floating operating point once the followers were off, which only the
+transient fallback solved (`out_transfer` read 3.5 LSB at tt); leakers that are always off and a
+10 nA sink on the PMOS follower's tail fixed it. The worst glitch of `out_release` is now 0.36 fC.
