@@ -4,7 +4,11 @@ meanzero_idac function, wake-up then a code walk through the logic pins
 .include ../netlist/idac_converter.spice
 .param vdd=3.3 vdd_logic=1.2 iscale=1u
 
-.option abstol=1e-10 vntol=1e-5 method=gear
+.option abstol=1e-10 vntol=1e-5 method=gear rshunt=1e12
+
+* In power-down the loop nodes and the inner nodes of the extracted output stage float on
+* junctions, and gmin and source stepping failed at tt and slow; 1 TOhm from every node to ground
+* (under 4 pA a node at 3.6 V) gives the operating point in its own analysis.
 
 * SUPPLIES
 Vdda vdda 0 {vdd}

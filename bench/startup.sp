@@ -1,4 +1,4 @@
-meanzero_idac startup, VDDA ramps from 0 with PD high, both loop start states and VDD absent
+meanzero_idac startup, VDDA ramps up with PD high, both loop start states and VDD absent
 .include loop_wells.spice
 .include idac_top_cosim.spice
 .include ../netlist/idac_analog.spice
@@ -11,12 +11,15 @@ meanzero_idac startup, VDDA ramps from 0 with PD high, both loop start states an
 * stepping fails on the n-well diodes; 1 TOhm from every node to ground (under 4 pA a node at
 * 3.6 V) gives the operating point in its own analysis.
 
+* VDDA starts at 0.1 V, where every device is still off. At exactly 0 V every node floats on
+* junctions far below 1e-20 S, and the operating point failed at tt even with rshunt.
+
 * The two start states run one after the other in one transient, because the sequencer's
 * co-simulation does not survive a reset. VDDA ramps over 10 us, PD is released as it passes
 * 90%, and 40 us later VDDA falls with PD high and ramps again with the loop forced low.
 
 * SUPPLIES
-Vdda vdda 0 pwl(0 0 0.1u 0 10.1u {vdd} 43u {vdd} 44u 0 45.1u 0 55.1u {vdd})
+Vdda vdda 0 pwl(0 0.1 0.1u 0.1 10.1u {vdd} 43u {vdd} 44u 0 45.1u 0 55.1u {vdd})
 Vdd vdd 0 {vdd_logic}
 
 * REFERENCE AND SCALE CURRENTS
@@ -60,7 +63,7 @@ Sforce xdut.xanalog.xconv.xcore.n1 0 force_on 0 force_switch
 * VDD ABSENT
 * A second macro whose VDDA ramps with the logic supply and every logic input at 0 V, so the
 * shifters alone must put it in power-down. A sequencer without its supply drives 0 V.
-Vdda_absent vdda_absent 0 pwl(0 0 0.1u 0 10.1u {vdd})
+Vdda_absent vdda_absent 0 pwl(0 0.1 0.1u 0.1 10.1u {vdd})
 Vdd_absent vdd_absent 0 0
 Iref_absent 0 iref_absent 1u
 Iscale_absent 0 iscale_absent {iscale}

@@ -23,7 +23,7 @@ Vmscale scalepin iscale 0
 * it near VDDA there and are reverse biased in operation (the source side sits near 1.8 V).
 Dref refsrc vdda compliance
 Dscale scalesrc vdda compliance
-.model compliance d is=1e-15
+.model compliance d is=1e-15 rs=1e6
 
 * SWEEP PATH
 * One DC sweep carries the circuit out of power-down and through the codes at the three OUT
