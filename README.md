@@ -45,33 +45,45 @@ Mode" (P. Vinodhini, C. Anandhan), section II.
 
 ## Results
 
-Schematic only (no layout yet), each figure from `signoff sim signoff/idac.toml BENCH --corner C`
-on 2026-12-24 with the netlists of this commit, or, where marked (CI), from the clean-clone
-`.ci/run` of the same netlists that day.
-Corners: tt (3.3 V, 27 C), slow (ss, 2.2 V, -40 C, VDD 1.08 V), fast (ff, 3.6 V, 125 C,
-VDD 1.32 V).
+Every figure below comes from the clean-clone `.ci/run` of commit 8086719 on 2026-12-24, which
+took 20 minutes of wall time on 8 cores. idac_core and idac_out are simulated from their extracted
+layouts (capacitance only), the other blocks from their schematics, and the transient testbenches
+run the sequencer's RTL. Verdicts of that run: idac_core SIGNOFF PASS, idac_out SIGNOFF OPEN,
+idac SIGNOFF OPEN. Corners: tt (3.3 V, 27 C), slow (ss, 2.2 V, -40 C, VDD 1.08 V), fast (ff,
+3.6 V, 125 C, VDD 1.32 V).
 
 | row | bench | limit | tt | slow | fast |
 |---|---|---|---|---|---|
-| function_tt, function | function | 1 LSB | 0.020 LSB | 0.026 LSB | 0.016 LSB |
-| inl | transfer | 1 LSB | 0.056 LSB | 0.040 LSB (CI) | 0.030 LSB |
-| DNL (no mismatch) | transfer | | 0.033 LSB | 0.008 LSB (CI) | 0.003 LSB |
-| full_scale | transfer | 3 % | 0.17 % | 0.11 % (CI) | 0.12 % |
-| signed zero at VDDA/2 | transfer | | 0.005 LSB | 0.0002 LSB (CI) | 0.023 LSB |
-| dnl_mismatch, zero_sigma (30 samples) | transfer | 0.5 LSB | 0.236 LSB, sigma 0.451 LSB over the 22 samples that ran (CI, open) | | |
-| inl_low_scale (stretch, 100 nA, 125 C) | transfer | 1 LSB | 0.030 LSB (CI) | | |
-| wakeup (code 63) | wakeup | 25 us | no figure (open) | 12.3 us | no figure (open) |
-| largest wake-up glitch | wakeup | glitch-free | | 22.3 LSB (open) | |
-| startup (both start states) | startup | 25 us | 12.6 us | 12.2 us | 13.4 us |
-| loop_stability | stability | 60 deg | 85.7 deg | 86.2 deg | 84.8 deg |
-| idd_active | idd | 15 uA | 9.8 uA | 9.8 uA | 9.8 uA |
-| idd_powerdown | idd | 50 nA at fast | 8.6 nA | 1.9 nA | 26.4 nA |
-| vdd_absent_idd (project row) | startup | 50 nA | 6.1 nA | 3.8 nA | 32.6 nA |
-| shifter_worst_pair (project row) | function | 200 ns | 29.4 ns | 29.2 ns | 32.6 ns |
+| function_tt, function | function | 1 LSB | 0.42 LSB | 0.24 LSB | 0.84 LSB |
+| inl | transfer | 1 LSB | 0.092 LSB | 0.066 LSB | 0.088 LSB |
+| full_scale | transfer | 3 % | 0.42 % | 0.32 % | 0.35 % |
+| dnl_mismatch (30 samples) | transfer | 0.5 LSB | 0.237 LSB | | |
+| zero_sigma (30 samples) | transfer | 0.5 LSB | 0.286 LSB | | |
+| inl_low_scale (stretch, 100 nA, 125 C) | transfer | 1 LSB | 0.112 LSB | | |
+| wakeup (code 63) | wakeup | 25 us | 20.8 us | 20.0 us | 22.4 us |
+| wakeup_codes (7 codes x 3 OUT levels) | wakeup | 25 us | 21.1 us | 20.1 us | 22.7 us |
+| wakeup_glitch (7 codes x 3 OUT levels) | wakeup | 2 fC | 2.38 fC (open) | 0 fC | 4.92 fC (open) |
+| startup (both start states) | startup | 25 us | 20.7 us | 19.9 us | 22.3 us |
+| loop_stability | stability | 60 deg | 82.2 deg | 82.7 deg | 85.3 deg |
+| loop_step_overshoot | stability | 14.5 % | 0.22 % | 0 % | 2.27 % |
+| loop_step_ringing | stability | 1 % | 0.005 % | 0 % | 0.07 % |
+| idd_active | idd | 15 uA | 9.8 uA | | |
+| idd_powerdown | idd | 50 nA at fast | | | 52.8 nA (open) |
+| vdd_absent_idd (project row) | startup | 50 nA | 10.6 nA | 6.7 nA | 52.9 nA (open) |
+| vdd_absent_out (project row) | startup | 1.6 nA | 0.006 nA | 0.006 nA | 0.019 nA |
+| shifter_worst_pair (project row) | function | 200 ns | 29.4 ns | 29.2 ns | 32.5 ns |
+| core_error (idac_core alone) | core_transfer | 0.25 LSB | 0.009 LSB | 0.008 LSB | 0.16 LSB |
+| out_error (idac_out alone) | out_transfer | 0.25 LSB | 0.014 LSB | 0.007 LSB | 0.038 LSB |
+| out_release_glitch (idac_out alone) | out_release | 2 fC | | | 8.5 fC worst of 27 (open) |
 
-At tt and fast the wakeup run stops in ngspice at a clock edge (code 8) before it prints a figure;
-this and the slow-corner glitch stand in `signoff/pending`, with the model, logic, flow, layout
-and planted faults of later releases.
+The mismatch rows run at tt. The glitch rows are met with the output stage as a schematic (0 fC
+in all 21 macro cases at the slow corner, worst 0.36 fC for the stage alone) but not with its
+extracted layout, and the power-down current at the fast corner is 2.8 nA over its limit since
+the n-well junctions of the loop devices are simulated. These, one transfer point that still
+needs ngspice's transient fallback, and the model, logic, flow, planted faults and datasheet of
+release 0.3 stand in `signoff/pending`. The layouts are in doc/layout_idac_core.png and
+doc/layout_idac_out.png, the crossings of the ranges in doc/crossings.md and the matching
+budget in doc/matching.md.
 
 ## Pins
 

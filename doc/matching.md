@@ -20,7 +20,8 @@ the hv NMOS, with WL in um2.
 | run | what it holds | analysis | measured |
 |---|---|---|---|
 | `signoff sim signoff/idac_core.toml core_transfer --corner tt --samples 30` (extracted core, 2026-12-24) | loop devices and sink mirrors | 0.21 LSB | sigma of core_zero_lsb 0.207 LSB |
-| `transfer` at tt, 30 samples, CI run of this release | the whole converter | 0.24 LSB | see the zero_sigma row in the README |
+| `transfer` at tt, 30 samples, clean-clone CI run of commit 8086719 | the whole converter | 0.24 LSB | 0.286 LSB |
 
 The output stage and the standing units were not run on their own over mismatch samples, so
-their shares stand on the analysis and on the whole converter's figure.
+their shares stand on the analysis and on the whole converter's figure, which is 20% above the
+analysis and inside the scatter of a 30-sample estimate.
