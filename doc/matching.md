@@ -23,5 +23,5 @@ the hv NMOS, with WL in um2.
 | `transfer` at tt, 30 samples, clean-clone CI run of commit 8086719 | the whole converter | 0.24 LSB | 0.286 LSB |
 
 The output stage and the standing units were not run on their own over mismatch samples, so
-their shares stand on the analysis and on the whole converter's figure, which is 20% above the
-analysis and inside the scatter of a 30-sample estimate.
+their shares stand on the analysis and on the whole converter's figure, which lies 20% above the
+analysis, about one and a half times the 13% scatter of a 30-sample estimate.
