@@ -19,7 +19,7 @@ $(COSIM): bench/idac_seq_cosim.sv rtl/idac_seq.sv
 	iverilog -g2012 -o $@ -s idac_seq_cosim $^
 
 # Layouts of the drawn blocks, from the kit's PCells
-build/gds/%.gds: scripts/layout_%.py
+build/gds/%.gds: scripts/layout_%.py scripts/layout_kit.py
 	$(PYTHON_EXE) $<
 
 # The array netlist is committed; this target writes it again after a change to the generator.

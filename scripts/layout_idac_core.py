@@ -1,7 +1,7 @@
 import os
 import shutil
-import sys
-import tempfile
+
+from layout_kit import LAYERS, Drawing, check_finger, pya
 
 # DEVICE SIZES
 # Sizes in um, as in netlist/idac_core.spice. Fingers stay at 10 um or less.
@@ -34,62 +34,14 @@ PMOS_FINGERED = {  # each in its own n-well tied to its source
 PORTS = ["VDDA", "VSSA", "I2A", "I5A", "ISRC", "O4", "O6", "VBP", "VBNC", "PD_A", "PDB_A",
          "N1", "NFB"]
 
-# The kit's PCell library writes module copies to the temp folder, so each run gets its own
-os.environ["TMPDIR"] = tempfile.mkdtemp(prefix="layout_idac_core_")
-tempfile.tempdir = os.environ["TMPDIR"]
-
-KIT = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout")
-sys.path += [f"{KIT}/python", f"{KIT}/python/pycell4klayout-api/source/python"]
-import pya  # noqa: E402
-import sg13g2_pycell_lib  # noqa: E402,F401
-
-LAYERS = {
-    "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "m1": (8, 0), "via1": (19, 0),
-    "m2": (10, 0), "via2": (29, 0), "m3": (30, 0), "m3pin": (30, 2), "via3": (49, 0),
-    "m4": (50, 0), "via4": (66, 0), "m5": (67, 0), "topvia1": (125, 0), "tm1": (126, 0),
-    "nwell": (31, 0), "tgo": (44, 0),
-}
+drawing = Drawing("idac_core")
+layout, top = drawing.layout, drawing.top
+box, square, place, cont, via = drawing.box, drawing.square, drawing.place, drawing.cont, drawing.via
 SD_WIDTH = 0.38  # contacted source/drain between two gates of the kit's MOS PCells
-
-layout = pya.Layout()
-layout.dbu = 0.001
-top = layout.create_cell("idac_core")
-
-
-def box(layer, x0, y0, x1, y1):
-    top.shapes(layout.layer(*LAYERS[layer])).insert(
-        pya.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
-
-
-def square(layer, x, y, size):
-    box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
-
-
-def place(pcell, x, y, **params):
-    cell = layout.create_cell(pcell, "SG13_dev", params)
-    if cell is None or cell.bbox().empty():
-        raise SystemExit(f"PCell {pcell} {params} drew nothing")
-    top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(x, y)))
-
-
-def cont(x, y):
-    square("cont", x, y, 0.16)
-
-
-def via(level, x, y):
-    lower, upper = {1: ("m1", "m2"), 2: ("m2", "m3"), 3: ("m3", "m4"), 4: ("m4", "m5")}[level]
-    square(f"via{level}", x, y, 0.19)
-    square(lower, x, y, 0.4)
-    square(upper, x, y, 0.4)
 
 
 def ptap(x0, y0, x1, y1):
     place("ptap1", x0, y0, w=f"{x1 - x0:.2f}u", l=f"{y1 - y0:.2f}u")
-
-
-def check_finger(name, w, fingers):
-    if not 0.3 <= w / fingers <= 10:
-        raise SystemExit(f"{name}: finger of {w / fingers:.2f} um, keep it within 0.3 to 10 um")
 
 
 # CHANNELS
