@@ -1,7 +1,6 @@
-import os
-import shutil
+from functools import partial
 
-from layout_kit import LAYERS, Drawing, check_finger, pya
+from layout_kit import Drawing, check_finger
 
 # DEVICE SIZES
 # Sizes in um, as in netlist/idac_out.spice. Fingers stay at 10 um or less.
@@ -178,28 +177,7 @@ def mirror_stack(x0, y0, kind, gate, input_drain, output_drain, rail, width, len
 
 
 # SINGLE DEVICES
-def single_finger(kind, x, y, name, drain, gate, source, w, l, fingers):
-    """One finger, gate contacted above, source and drain jogged out to stubs at its sides."""
-    if fingers != 1:
-        raise SystemExit(f"{name}: drawn with one finger only")
-    check_finger(name, w, 1)
-    place(kind, x, y, w=f"{w:g}u", l=f"{l:g}u", ng=1)
-    active = l + 0.68
-    gate_x = x + 0.34 + l / 2
-    box("poly", x + 0.34, y + w, x + 0.34 + l, y + w + 0.9)
-    cont(gate_x, y + w + 0.5)
-    box("m1", gate_x - 0.2, y + w + 0.3, gate_x + 0.2, y + w + 1.5)
-    via(1, gate_x, y + w + 1.2)
-    stub(gate_x, y + w + 1.2, gate)
-
-    middle = y + w / 2
-    box("m1", x - 1.2, middle - 0.25, x + 0.23, middle + 0.25)
-    via(1, x - 1.0, middle)
-    stub(x - 1.0, middle, source)
-    box("m1", x + active - 0.23, middle - 0.25, x + active + 1.2, middle + 0.25)
-    via(1, x + active + 1.0, middle)
-    stub(x + active + 1.0, middle, drain)
-    return x + active + 3.6
+single_finger = partial(drawing.single_finger, stub)
 
 
 def nmos_group(x, y, devices):
@@ -284,21 +262,7 @@ def build():
     for net in PORTS:
         y = track_y[net]
         x_pin = min(track_taps[net])
-        box("m3pin", x_pin - 0.2, y - 0.2, x_pin + 0.2, y + 0.2)
-        top.shapes(layout.layer(*LAYERS["m3pin"])).insert(pya.DText(net, x_pin, y))
-
-    # Every device is 3.3 V, so one ThickGateOx covers the cell
-    bbox = top.dbbox()
-    box("tgo", bbox.left - 1.0, bbox.bottom - 1.0, bbox.right + 1.0, bbox.top + 1.0)
-
-    os.makedirs("build/gds", exist_ok=True)
-    layout.write("build/gds/idac_out.gds")
-    print(f"idac_out {bbox.width():.1f} x {bbox.height():.1f} um")
+        drawing.pin(net, x_pin, y)
 
 
-if os.path.exists("build/gds/idac_out.gds"):
-    os.remove("build/gds/idac_out.gds")
-try:
-    build()
-finally:
-    shutil.rmtree(os.environ["TMPDIR"], ignore_errors=True)
+drawing.run(build)

@@ -1,4 +1,5 @@
 import os
+import shutil
 import sys
 import tempfile
 
@@ -21,6 +22,8 @@ LAYERS = {
 
 class Drawing:
     def __init__(self, name):
+        self.name = name
+        self.gds = f"build/gds/{name}.gds"
         self.layout = pya.Layout()
         self.layout.dbu = 0.001
         self.top = self.layout.create_cell(name)
@@ -46,6 +49,51 @@ class Drawing:
         self.square(f"via{level}", x, y, 0.19)
         self.square(lower, x, y, 0.4)
         self.square(upper, x, y, 0.4)
+
+    def pin(self, net, x, y):
+        self.box("m3pin", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+        self.top.shapes(self.layout.layer(*LAYERS["m3pin"])).insert(pya.DText(net, x, y))
+
+    def write(self):
+        # Every device is 3.3 V, so one ThickGateOx covers the cell
+        bbox = self.top.dbbox()
+        self.box("tgo", bbox.left - 1.0, bbox.bottom - 1.0, bbox.right + 1.0, bbox.top + 1.0)
+        os.makedirs("build/gds", exist_ok=True)
+        self.layout.write(self.gds)
+        print(f"{self.name} {bbox.width():.1f} x {bbox.height():.1f} um")
+
+    def run(self, build):
+        """Draws with build(), writes the GDS, and leaves no old GDS behind a failure."""
+        if os.path.exists(self.gds):
+            os.remove(self.gds)
+        try:
+            build()
+            self.write()
+        finally:
+            shutil.rmtree(os.environ["TMPDIR"], ignore_errors=True)
+
+    def single_finger(self, stub, kind, x, y, name, drain, gate, source, w, l, fingers):
+        """One finger, gate contacted above, source and drain jogged out to stubs at its sides."""
+        if fingers != 1:
+            raise SystemExit(f"{name}: drawn with one finger only")
+        check_finger(name, w, 1)
+        self.place(kind, x, y, w=f"{w:g}u", l=f"{l:g}u", ng=1)
+        active = l + 0.68
+        gate_x = x + 0.34 + l / 2
+        self.box("poly", x + 0.34, y + w, x + 0.34 + l, y + w + 0.9)
+        self.cont(gate_x, y + w + 0.5)
+        self.box("m1", gate_x - 0.2, y + w + 0.3, gate_x + 0.2, y + w + 1.5)
+        self.via(1, gate_x, y + w + 1.2)
+        stub(gate_x, y + w + 1.2, gate)
+
+        middle = y + w / 2
+        self.box("m1", x - 1.2, middle - 0.25, x + 0.23, middle + 0.25)
+        self.via(1, x - 1.0, middle)
+        stub(x - 1.0, middle, source)
+        self.box("m1", x + active - 0.23, middle - 0.25, x + active + 1.2, middle + 0.25)
+        self.via(1, x + active + 1.0, middle)
+        stub(x + active + 1.0, middle, drain)
+        return x + active + 3.6
 
 
 def check_finger(name, w, fingers):

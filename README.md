@@ -125,7 +125,7 @@ signoff/idac.limits.toml. The transient testbenches (function, wakeup, startup) 
 sequencer's RTL inside ngspice through the d_cosim code model with Icarus, while every analog
 block stays transistors: ngspice 45 loses the timestep on the kit's flip-flops after a rejected
 step. The macro netlist idac_top keeps the sequencer synthesised to the kit's cells.
-idac_core is simulated from its extracted layout in every testbench. The n-well junctions of the
+idac_core and idac_out are simulated from their extracted layouts in every testbench. The n-well junctions of the
 loop devices, which neither the device model nor the extraction holds, are added in the
 testbenches from the kit's diode model. `make crossings` runs the shortest testbenches at the
 crossings of the supply, temperature and passive ranges (doc/crossings.md).

@@ -159,3 +159,17 @@ transmission gate to OUT, the release edges are current-starved from the bias li
 first version had a floating operating point once the followers were off, which only the
 transient fallback solved (`out_transfer` read 3.5 LSB at tt); leakers that are always off and a
 10 nA sink on the PMOS follower's tail fixed it. The worst glitch of `out_release` is now 0.36 fC.
+
+## Glitch of the extracted output stage (open)
+The release path above meets 2 fC with idac_out as a schematic, but not extracted. `out_release`
+reads up to 8.5 fC (fast, code 31, OUT 0.5 V) and the macro's `wakeup` 4.9 fC, in the CI run of
+this release. Capacitance added to REL_A alone reproduces it in the schematic: 5 fF gives 2.2 fC
+and 13.6 fF (the drawn wiring) 15 fC, because the starved REL_A edge then lags the tail switches
+of the parking followers, whose offset current reaches OUT while the switch closes. Placing the
+release devices together cut REL_A from 54 fF to 13.6 fF, and a smaller XCR mended one case but
+not the others. The sequencing of the followers against the switch needs a redesign.
+
+## Power-down current over the limit at the fast corner (open)
+`idd` reads 52.8 nA in power-down at ff, 3.6 V, 125 C against 50 nA (26.4 nA in release 0.1).
+The n-well junctions of the twelve loop wells, now in the testbench, add about 7.5 nA, and the
+loop devices doubled in area for the zero's sigma. The rest is not yet traced device by device.
