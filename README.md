@@ -46,8 +46,8 @@ Mode" (P. Vinodhini, C. Anandhan), section II.
 ## Results
 
 Every figure below comes from the clean-clone `.ci/run` of commit 8086719 on 2026-12-24, which
-took 20 minutes of wall time on 8 cores. The run of commit f134729 (the same GDS, drawn through
-shared helpers) gave the same figures and verdicts in 19 minutes. idac_core and idac_out are simulated from their extracted
+took 20 minutes of wall time on 8 cores. The runs of commits f134729 and c7b8ca1 (the same GDS, drawn
+through shared helpers) gave the same verdicts and failing rows in 19 minutes each. idac_core and idac_out are simulated from their extracted
 layouts (capacitance only), the other blocks from their schematics, and the transient testbenches
 run the sequencer's RTL. Verdicts of that run: idac_core SIGNOFF PASS, idac_out SIGNOFF OPEN,
 idac SIGNOFF OPEN. Corners: tt (3.3 V, 27 C), slow (ss, 2.2 V, -40 C, VDD 1.08 V), fast (ff,
