@@ -99,6 +99,7 @@ foreach code 0 31 63
   let loop = ({$voltage_plot}.tv*ti - 1)/({$voltage_plot}.tv + ti + 2)
   let loop_db = db(loop)
   let loop_deg = 180/pi*cph(loop)
+  wrdata loop_$code loop_db loop_deg
   meas ac unity when loop_db=0 fall=1
   meas ac phase find loop_deg at=unity
   let pm = 180 + phase

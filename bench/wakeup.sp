@@ -74,6 +74,7 @@ XWELLS xdut.xanalog.xconv.xcore.t xdut.xanalog.xconv.n1 xdut.xanalog.xconv.isrc 
 set num_threads=1
 save i(vout) i(vmscale) v(codeval)
 tran 0.2u 40u 0 20n
+wrdata wakeup.dat i(vout)
 
 * The final value is checked against the ideal transfer, so a loop that never started
 * can't pass by settling to its own wrong value.

@@ -5,8 +5,8 @@
 * Each loop device is two halves, each in its own n-well with the bulk on its source, so no body
 * effect enters the loop. W/L 160 keeps them in weak inversion from 70 nA to 1.1 uA, and 500 um2 a
 * device holds the zero's sigma from the loop near 0.18 LSB.
-XM1A VSSA N1 T T sg13_hv_pmos w=200u l=1.25u ng=20 ; I1, half of M1
-XM1B VSSA N1 T T sg13_hv_pmos w=200u l=1.25u ng=20 ; I1, half of M1
+XM1A D1 N1 T T sg13_hv_pmos w=200u l=1.25u ng=20 ; I1, half of M1
+XM1B D1 N1 T T sg13_hv_pmos w=200u l=1.25u ng=20 ; I1, half of M1
 XM3A N1 ISRC T T sg13_hv_pmos w=200u l=1.25u ng=20 ; I3, half of M3
 XM3B N1 ISRC T T sg13_hv_pmos w=200u l=1.25u ng=20 ; I3, half of M3
 XM2A P P N1 N1 sg13_hv_pmos w=200u l=1.25u ng=20 ; I2 diode, half of M2
@@ -53,5 +53,11 @@ XPD1 N1 PDB_A VDDA VDDA sg13_hv_pmos w=1u l=0.5u ; MT off
 XPD4 ISRC PDB_A VDDA VDDA sg13_hv_pmos w=1u l=0.5u ; N3 high
 XPD2 I2A PD_A VSSA VSSA sg13_hv_nmos w=1u l=0.5u ; sink gate line low
 XPD3 I5A PD_A VSSA VSSA sg13_hv_nmos w=1u l=0.5u ; sink gate line low
+* At Vgs = 0 M1, 400 um wide, leaks some 12 nA across the full supply at ff 125 C, fed from N1
+* through M3. A switch in its drain, outside the loop's gate-source sum, opens that path in
+* power-down, and D1 floats up to T. It carries at most 1.1 uA active, a 1 mV drop. Drain switches
+* on M4 and M6 would stop their 17 nA each (half of it their drain junctions) too, but with them
+* the transfer sweep out of power-down falls into a wrong operating point (doc/failures.md).
+XPD5 D1 PDB_A VSSA VSSA sg13_hv_nmos w=1u l=0.5u ; M1 drain, opens in power-down
 
 .ends idac_core

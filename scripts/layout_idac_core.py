@@ -19,6 +19,7 @@ CASCODES = {
 NMOS_SWITCHES = {
     "XPD2": ("I2A", "PD_A", "VSSA", 1, 0.5, 1),
     "XPD3": ("I5A", "PD_A", "VSSA", 1, 0.5, 1),
+    "XPD5": ("D1", "PDB_A", "VSSA", 1, 0.5, 1),
 }
 PMOS_SMALL = {  # one finger each, sharing one n-well on VDDA
     "XSV": ("SX", "N1", "VDDA", 1, 4, 1),
@@ -46,7 +47,7 @@ def ptap(x0, y0, x1, y1):
 # CHANNELS
 # Horizontal Metal3 tracks, reached by vertical Metal2 stubs (Metal4 from the MIM)
 TOP_TRACKS = ["T", "N1", "ISRC", "VDDA"]
-BOTTOM_TRACKS = ["N1", "ISRC", "P", "Q", "O4", "O6", "T", "VDDA", "VSSA", "I2A", "I5A",
+BOTTOM_TRACKS = ["N1", "ISRC", "P", "Q", "D1", "O4", "O6", "T", "VDDA", "VSSA", "I2A", "I5A",
                  "A2", "B2", "A5", "B5", "SX", "VBNC", "VBP", "NFB", "PD_A", "PDB_A"]
 TRACK_PITCH = 1.2
 FINGER = LOOP_HALF["w"] / LOOP_HALF["ng"]
@@ -63,8 +64,8 @@ def tap_track(side, net, x, layer_from="m2"):
     return y
 
 
-def stub(x, y, net, side="bottom", end_y=None):
-    target = end_y if end_y is not None else tap_track(side, net, x)
+def stub(x, y, net, side="bottom"):
+    target = tap_track(side, net, x)
     box("m2", x - 0.2, y - 0.2, x + 0.2, target + (0.2 if target > y else -0.2))
     stubs.append((x, min(y, target) - 0.2, max(y, target) + 0.2, net))
 
@@ -90,7 +91,7 @@ WELL_GAP = 2.6
 RING_LOW, RING_HIGH = -2.8, FINGER + 4.0
 LOOP_ORDER = ["M1", "M3", "M2", "M5", "M4", "M6", "M6", "M4", "M5", "M2", "M3", "M1"]
 LOOP_NETS = {  # gate, source (and well), drain
-    "M1": ("N1", "T", "VSSA"), "M3": ("ISRC", "T", "N1"), "M2": ("P", "N1", "P"),
+    "M1": ("N1", "T", "D1"), "M3": ("ISRC", "T", "N1"), "M2": ("P", "N1", "P"),
     "M5": ("Q", "N1", "Q"), "M4": ("P", "ISRC", "O4"), "M6": ("Q", "ISRC", "O6"),
 }
 
@@ -135,12 +136,7 @@ def loop_device(x, fingers, gate, source, drain, dummy=False):
         return width
     via(1, x + 4.0, -0.95)
     stub(x + 4.0, -0.95, gate)
-    drain_x = x + 0.6 * width
-    if drain == "VSSA":
-        via(1, drain_x, RING_LOW + 0.5)
-        stub(drain_x, FINGER / 2, "VSSA", end_y=RING_LOW + 0.5)
-    else:
-        stub(drain_x, FINGER / 2, drain)
+    stub(x + 0.6 * width, FINGER / 2, drain)
     return width
 
 
@@ -331,7 +327,7 @@ def build():
     x = mirror_stack(x + 6.0, block_y, "I5A", "A5", "B5")
     x = nmos_group(x + 2.0, block_y + 2.0, CASCODES)
     x = nmos_group(x + 4.0, block_y + 2.0, NMOS_SWITCHES)
-    x = pmos_group(x + 7.0, block_y + 2.0, PMOS_SMALL)
+    x = pmos_group(x + 8.0, block_y + 2.0, PMOS_SMALL)
     for name, nets in PMOS_FINGERED.items():
         x = fingered_pmos(x + 8.0, block_y + 4.0, name, *nets)
     mim_capacitor(x + 12.0, block_y)

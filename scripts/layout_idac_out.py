@@ -86,10 +86,13 @@ def tap(kind, x0, y0, x1, y1):
 # Horizontal Metal3 tracks between the two device rows, reached by vertical Metal2 stubs
 # (Metal4 from the MIM capacitors). The matched rows lie below, everything else above, so
 # nets of the lower row take the lowest tracks and those of the upper row the highest.
-# REL_A and RELB_A take the top two because the release timing shifts with a few fF on them.
+# REL_A and RELB_A sit near the top because the release timing shifts with a few fF on them. OUT
+# takes the top track, so its stubs cross no other track, and HOLD lies between VDDA and PDB_A.
+# Beside PLOAD, the clamp edge on HOLD knocked the parking amplifier's load mirror off as the switch
+# closed, and stubs of OUT across the logic tracks coupled the PD and clamp edges into the pin.
 TRACKS = ["A6", "B6", "A4", "B4", "C4", "D4", "O6", "O4", "G4", "VBNC", "VBPCO", "SUM", "PTAIL",
-          "VSSA", "OUT", "VDDA", "PD_A", "PDB_A", "CLAMPB_A", "NAND_A", "RISE", "FALL", "NTAIL",
-          "NSWITCH", "NLOAD", "PSWITCH", "PLOAD", "HOLD", "RELB_A", "REL_A"]
+          "VSSA", "VDDA", "HOLD", "PDB_A", "CLAMPB_A", "NAND_A", "RISE", "FALL", "NTAIL",
+          "NSWITCH", "NLOAD", "PSWITCH", "PLOAD", "PD_A", "RELB_A", "REL_A", "OUT"]
 TRACK_PITCH = 1.2
 track_y = {net: TRACK_PITCH * i for i, net in enumerate(TRACKS)}
 CHANNEL_TOP = track_y[TRACKS[-1]]
