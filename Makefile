@@ -5,10 +5,11 @@ SEQ_NETLIST = build/idac_seq.spice
 COSIM = build/idac_seq_cosim
 PYTHON_EXE ?= python3
 LAYOUTS = build/gds/idac_core.gds build/gds/idac_out.gds
+MODEL = build/idac.osdi
 
-.PHONY: all test pytest rules signoff array crossings pictures clean
+.PHONY: all test pytest rules signoff array crossings pictures model_records datasheet clean
 
-all: $(SEQ_NETLIST) $(COSIM) $(LAYOUTS)
+all: $(SEQ_NETLIST) $(COSIM) $(LAYOUTS) $(MODEL)
 
 $(SEQ_NETLIST): rtl/idac_seq.sv scripts/synth_seq.tcl
 	yosys -q -c scripts/synth_seq.tcl
@@ -17,6 +18,11 @@ $(SEQ_NETLIST): rtl/idac_seq.sv scripts/synth_seq.tcl
 $(COSIM): bench/idac_seq_cosim.sv rtl/idac_seq.sv
 	@mkdir -p build
 	iverilog -g2012 -o $@ -s idac_seq_cosim $^
+
+# Verilog-A model of idac_analog
+$(MODEL): model/idac.va
+	@mkdir -p build
+	openvaf $< -o $@
 
 # Layouts of the drawn blocks, from the kit's PCells
 build/gds/%.gds: scripts/layout_%.py scripts/layout_kit.py
@@ -54,6 +60,17 @@ crossings: all
 	for bench in $(CROSSING_BENCHES); do for corner in $(CROSSING_CORNERS); do \
 	  echo "$$bench $$corner"; done; done | xargs -P 4 -n 2 sh -c \
 	  '$(SIGNOFF) sim crossings/idac_crossings.toml $$0 --corner $$1 --samples 0 --out build/crossings/$$0_$$1 > build/crossings/$$0_$$1.log 2>&1; tail -n 20 build/crossings/$$0_$$1.log'
+
+# Datasheet plots from the spec folder of a signoff run of signoff/idac.toml, committed
+SPEC_RUN ?= build/signoff/idac/spec
+datasheet:
+	$(PYTHON) scripts/plot_datasheet.py $(SPEC_RUN)
+
+# Every code on the model at three scale currents and temperatures, each fitted from the blocks;
+# too long for CI, so the results are committed in doc/model_records.md
+model_records: $(MODEL)
+	$(SIGNOFF) sim signoff/idac.toml model --corner tt --out build/model_records
+	SPICE_USERINIT_DIR=$(CURDIR)/build/model_records/spice $(PYTHON) model/records.py build/model_records/spec/model/tt doc/model_records.md
 
 clean:
 	rm -rf build
