@@ -49,8 +49,9 @@ Plan review
      - medium
      - PD clears the synchroniser and counter asynchronously. PD must be high while either
        supply ramps.
-     - ``startup`` row (VDDA ramp with PD high, both loop start states). The reset test of the
-       logic testbench belongs to release 0.3 and is pending.
+     - ``startup`` row (VDDA ramp with PD high, both loop start states), and the ``logic_bench``
+       and ``logic_reset`` rows (PD in every state and short PD pulses, unknown state at
+       power-up).
    * - 5
      - A zero taken as the largest magnitude of three values loses its sign, and std(abs(X)) is
        0.6 sigma, so a 0.75 LSB sigma would print as 0.45.
@@ -157,8 +158,9 @@ found in the revised plan. A row that is still open names its line in ``signoff/
      - The transient testbenches run the sequencer's RTL through d_cosim. ``transfer`` makes one
        DC sweep out of power-down. A start-up that injects only while T is low and N1 is not
        high (XSU, XSV). rshunt where the n-well diodes stall gmin stepping.
-     - Every run of every testbench in CI, with the fallback counted from the run logs. Samples
-       that still stop at the slow corner are listed under ``idac:spec:dnl_mismatch``.
+     - Every run of every testbench in CI, with the fallback counted from the run logs. The one
+       sample that still stops at tt is listed under ``transfer_fallback``,
+       ``idac:spec:dnl_mismatch`` and ``idac:spec:zero_sigma``.
    * - R2
      - One ngspice run looped over codes and OUT levels, and CI took 34 to 41 minutes.
      - high
@@ -174,14 +176,17 @@ found in the revised plan. A row that is still open names its line in ``signoff/
      - Glitch of 22.3 LSB at the slow corner and 7.6 to 13.2 LSB from the switch charge.
      - high
      - One summing node and one output switch, starved release edges, SUM parked at OUT while
-       clamped, and a 12-clock bias phase so the loop has settled at release.
+       clamped, and a 12-clock bias phase so the loop has settled at release. In the layout, HOLD
+       runs away from the parking amplifiers' nodes and OUT takes the top track of the channel.
      - Project rows ``wakeup_glitch`` (macro) and ``out_release_glitch`` (output stage alone),
        OUT at 0.5 V, VDDA/2 and VDDA - 0.6 V.
    * - R5
      - The n-well junctions of the loop devices (T, N1, N3) were in no view.
      - medium
-     - ``bench/loop_wells.spice`` hangs the kit's n-well diode on each node, sized per well.
-     - ``stability``, ``wakeup``, ``startup`` and ``idd``.
+     - ``bench/loop_wells.spice`` hangs the kit's n-well diode on each node, sized per well. A
+       switch in M1's drain (XPD5) opens M1's leakage path in power-down, which keeps the
+       junctions' current within the power-down limit.
+     - ``stability``, ``wakeup``, ``startup`` and ``idd`` (``idd_powerdown``).
    * - R6
      - The loop was opened in a renamed copy of the core, so the drawn core was never in it.
      - medium
@@ -203,7 +208,7 @@ found in the revised plan. A row that is still open names its line in ``signoff/
      - The reset test as planned fails a correct sequencer.
      - medium
      - X on D only while clamped; BIAS_EN and CLAMP checked throughout.
-     - ``logic_reset`` (release 0.3, pending).
+     - ``logic_reset``, from ``bench/logic/idac_seq_reset_tb.sv``.
    * - 11
      - The stability row never sees the drawn core.
      - medium

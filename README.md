@@ -45,46 +45,54 @@ Mode" (P. Vinodhini, C. Anandhan), section II.
 
 ## Results
 
-Every figure below comes from the clean-clone `.ci/run` of commit 8086719 on 2026-12-24, which
-took 20 minutes of wall time on 8 cores. The runs of commits f134729 and c7b8ca1 (the same GDS, drawn
-through shared helpers) gave the same verdicts and failing rows in 19 minutes each. idac_core and idac_out are simulated from their extracted
-layouts (capacitance only), the other blocks from their schematics, and the transient testbenches
-run the sequencer's RTL. Verdicts of that run: idac_core SIGNOFF PASS, idac_out SIGNOFF OPEN,
-idac SIGNOFF OPEN. Corners: tt (3.3 V, 27 C), slow (ss, 2.2 V, -40 C, VDD 1.08 V), fast (ff,
-3.6 V, 125 C, VDD 1.32 V).
+The datasheet is doc/datasheet.md, with its curves and the layouts. Every transistor figure
+below comes from the clean-clone `.ci/run` of commit ed389a5 on 2026-12-25, which took 19.4
+minutes of wall time and 137 CPU minutes on 8 cores. The model, logic and flow figures come from
+the clean-clone run of commit a4ea432, which took 20.6 minutes of wall time and 144 CPU
+minutes. idac_core and idac_out are simulated from their extracted layouts (capacitance only),
+the other blocks from their schematics, and the transient testbenches run the sequencer's RTL.
+Verdicts of both runs: idac_core SIGNOFF PASS, idac_out SIGNOFF OPEN, idac SIGNOFF OPEN.
+Corners: tt (3.3 V, 27 C), slow (ss, 2.2 V, -40 C, VDD 1.08 V), fast (ff, 3.6 V, 125 C, VDD
+1.32 V).
 
 | row | bench | limit | tt | slow | fast |
 |---|---|---|---|---|---|
-| function_tt, function | function | 1 LSB | 0.42 LSB | 0.24 LSB | 0.84 LSB |
+| function_tt, function | function | 1 LSB | 0.43 LSB | 0.25 LSB | 0.85 LSB |
 | inl | transfer | 1 LSB | 0.092 LSB | 0.066 LSB | 0.088 LSB |
 | full_scale | transfer | 3 % | 0.42 % | 0.32 % | 0.35 % |
-| dnl_mismatch (30 samples) | transfer | 0.5 LSB | 0.237 LSB | | |
-| zero_sigma (30 samples) | transfer | 0.5 LSB | 0.286 LSB | | |
+| dnl_mismatch (30 samples) | transfer | 0.5 LSB | 0.239 LSB over 29 (open) | | |
+| zero_sigma (30 samples) | transfer | 0.5 LSB | 0.219 LSB over 29 (open) | | |
 | inl_low_scale (stretch, 100 nA, 125 C) | transfer | 1 LSB | 0.112 LSB | | |
-| wakeup (code 63) | wakeup | 25 us | 20.8 us | 20.0 us | 22.4 us |
-| wakeup_codes (7 codes x 3 OUT levels) | wakeup | 25 us | 21.1 us | 20.1 us | 22.7 us |
-| wakeup_glitch (7 codes x 3 OUT levels) | wakeup | 2 fC | 2.38 fC (open) | 0 fC | 4.92 fC (open) |
+| wakeup (code 63) | wakeup | 25 us | 20.8 us | 19.9 us | 22.4 us |
+| wakeup_codes (7 codes x 3 OUT levels) | wakeup | 25 us | 21.1 us | 20.1 us | 22.8 us |
+| wakeup_glitch (7 codes x 3 OUT levels) | wakeup | 2 fC | 0 fC | 0 fC | 0 fC |
 | startup (both start states) | startup | 25 us | 20.7 us | 19.9 us | 22.3 us |
-| loop_stability | stability | 60 deg | 82.2 deg | 82.7 deg | 85.3 deg |
-| loop_step_overshoot | stability | 14.5 % | 0.22 % | 0 % | 2.27 % |
-| loop_step_ringing | stability | 1 % | 0.005 % | 0 % | 0.07 % |
+| loop_stability | stability | 60 deg | 82.2 deg | 82.8 deg | 85.3 deg |
+| loop_step_overshoot | stability | 14.5 % | 0.22 % | 0 % | 2.23 % |
+| loop_step_ringing | stability | 1 % | 0.001 % | 0 % | 0.09 % |
 | idd_active | idd | 15 uA | 9.8 uA | | |
-| idd_powerdown | idd | 50 nA at fast | | | 52.8 nA (open) |
-| vdd_absent_idd (project row) | startup | 50 nA | 10.6 nA | 6.7 nA | 52.9 nA (open) |
-| vdd_absent_out (project row) | startup | 1.6 nA | 0.006 nA | 0.006 nA | 0.019 nA |
+| idd_powerdown | idd | 50 nA at fast | | | 45.8 nA |
+| vdd_absent_idd (project row) | startup | 50 nA | 10.4 nA | 6.7 nA | 46.2 nA |
+| vdd_absent_out (project row) | startup | 1.6 nA | 0.007 nA | 0.004 nA | 0.012 nA |
 | shifter_worst_pair (project row) | function | 200 ns | 29.4 ns | 29.2 ns | 32.5 ns |
+| model_full_scale | model | 1 % | 0.014 % | 0.011 % | 0.008 % |
+| model_fs_error (project row) | model | 3 % | 0.25 % | 0.17 % | 0.33 % |
+| logic_bench, logic_reset | logic | 0 | 0, 0 | | |
+| flow_setup, flow_hold, flow_route | flow | at least 0 ns, at least 0 ns, 0 | 599.6 ns, 0.122 ns, 0 | | |
 | core_error (idac_core alone) | core_transfer | 0.25 LSB | 0.009 LSB | 0.008 LSB | 0.16 LSB |
 | out_error (idac_out alone) | out_transfer | 0.25 LSB | 0.014 LSB | 0.007 LSB | 0.038 LSB |
-| out_release_glitch (idac_out alone) | out_release | 2 fC | | | 8.5 fC worst of 27 (open) |
+| out_release_glitch (idac_out alone) | out_release | 2 fC | 8.6 fC worst (open) | 0.63 fC | 0.58 fC |
 
-The mismatch rows run at tt. The glitch rows are met with the output stage as a schematic (0 fC
-in all 21 macro cases at the slow corner, worst 0.36 fC for the stage alone) but not with its
-extracted layout, and the power-down current at the fast corner is 2.8 nA over its limit since
-the n-well junctions of the loop devices are simulated. These, one transfer point that still
-needs ngspice's transient fallback, and the model, logic, flow, planted faults and datasheet of
-release 0.3 stand in `signoff/pending`. The layouts are in doc/layout_idac_core.png and
-doc/layout_idac_out.png, the crossings of the ranges in doc/crossings.md and the matching
-budget in doc/matching.md.
+The four planted faults are caught in both runs: fault_circuit_block by inl, fault_circuit_output
+by model_fs_error, fault_logic by logic_bench and fault_layout by the LVS of idac_core.
+
+The mismatch rows run at tt. One of the 30 mismatch samples stops in the transfer sweep out of
+power-down, so dnl_mismatch and zero_sigma have no figure for it and stay open; the other 29 are
+given. The output stage alone misses 2 fC in two of its 27 cases, at tt with the core currents
+stepped at the clamp release, while the macro's wake-up glitch is 0 fC in all 63. Both stand with
+their attempts in `signoff/pending`. The layouts are in doc/layout_idac_core.png and
+doc/layout_idac_out.png, the crossings of the ranges in doc/crossings.md, the matching budget in
+doc/matching.md and the model's records in doc/model_records.md.
 
 ## Pins
 
@@ -125,22 +133,33 @@ signoff/idac.limits.toml. The transient testbenches (function, wakeup, startup) 
 sequencer's RTL inside ngspice through the d_cosim code model with Icarus, while every analog
 block stays transistors: ngspice 45 loses the timestep on the kit's flip-flops after a rejected
 step. The macro netlist idac_top keeps the sequencer synthesised to the kit's cells.
-idac_core and idac_out are simulated from their extracted layouts in every testbench. The n-well junctions of the
-loop devices, which neither the device model nor the extraction holds, are added in the
-testbenches from the kit's diode model. `make crossings` runs the shortest testbenches at the
-crossings of the supply, temperature and passive ranges (doc/crossings.md).
+idac_core and idac_out are simulated from their extracted layouts in every testbench. The
+n-well junctions of the loop devices, which neither the device model nor the extraction holds,
+are added in the testbenches from the kit's diode model. `make crossings` runs the shortest
+testbenches at the crossings of the supply, temperature and passive ranges (doc/crossings.md).
+
+The Verilog-A model (model/idac.va, compiled by OpenVAF) follows the circuit's equations. The
+model testbench (model/run_model.py) simulates the blocks at each corner, fits the model's
+parameters from them and compares its full scale with idac_analog's at codes 0 and 63. The
+logic testbench (bench/logic/) runs a self-checking Icarus testbench of the sequencer against a
+cycle model of the sequence, and a reset test. flow/ places and routes the sequencer with the
+kit's stock OpenROAD flow.
 
 ## Use
 
-The project needs ngspice, Yosys with read_slang, Icarus Verilog, KLayout's Python module with
-the kit's PCells, Python 3 with pytest, and `signoff`, the sign-off command installed on the
-design machines. `.ci/run` installs what pip and apt can
-provide and checks that the others are present.
+The project needs ngspice, Yosys with read_slang, Icarus Verilog, OpenVAF, OpenROAD-flow-scripts
+in $FLOW_HOME, KLayout's Python module with the kit's PCells, Python 3 with pytest and
+matplotlib, and `signoff`, the sign-off command installed on the design machines. `.ci/run`
+installs what pip and apt can provide and checks that the others are present.
 
 | command | what it does |
 |---|---|
-| `make` | synthesises the sequencer to build/idac_seq.spice, compiles its RTL for d_cosim and draws the core layout into build/gds |
+| `make` | synthesises the sequencer to build/idac_seq.spice, compiles its RTL for d_cosim and the model to build/idac.osdi, and draws both layouts into build/gds |
 | `make test` | runs pytest, our own LU.b and wide-metal check on each layout, then `signoff run` on signoff/idac_core.toml, signoff/idac_out.toml and signoff/idac.toml |
+| `make datasheet` | draws the datasheet's curves from a signoff run of signoff/idac.toml (SPEC_RUN, build/signoff/idac/spec by default) |
+| `make model_records` | every code on the model at three scale currents and temperatures, into doc/model_records.md |
+| `make crossings` | the shortest testbenches at the crossings of the ranges, outside CI |
+| `make pictures` | the layout pictures in doc/ |
 
 The last line of `signoff run` is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN
 means every failure is on the list of open items in `signoff/pending`, which also lists every row,

@@ -160,16 +160,64 @@ first version had a floating operating point once the followers were off, which 
 transient fallback solved (`out_transfer` read 3.5 LSB at tt); leakers that are always off and a
 10 nA sink on the PMOS follower's tail fixed it. The worst glitch of `out_release` is now 0.36 fC.
 
-## Glitch of the extracted output stage (open)
+## Glitch of the extracted output stage
 The release path above meets 2 fC with idac_out as a schematic, but not extracted. `out_release`
-reads up to 8.5 fC (fast, code 31, OUT 0.5 V) and the macro's `wakeup` 4.9 fC, in the CI run of
-this release. Capacitance added to REL_A alone reproduces it in the schematic: 5 fF gives 2.2 fC
-and 13.6 fF (the drawn wiring) 15 fC, because the starved REL_A edge then lags the tail switches
-of the parking followers, whose offset current reaches OUT while the switch closes. Placing the
-release devices together cut REL_A from 54 fF to 13.6 fF, and a smaller XCR mended one case but
-not the others. The sequencing of the followers against the switch needs a redesign.
+read up to 8.5 fC (fast, code 31, OUT 0.5 V) and the macro's `wakeup` 4.9 fC in the CI run of
+commit 7f63432. Capacitance added to REL_A alone reproduced it in the schematic (5 fF gave 2.2 fC),
+and placing the release devices together cut REL_A from 54 fF to 13.6 fF, but a smaller XCR mended
+one case and not the others.
 
-## Power-down current over the limit at the fast corner (open)
-`idd` reads 52.8 nA in power-down at ff, 3.6 V, 125 C against 50 nA (26.4 nA in release 0.1).
-The n-well junctions of the twelve loop wells, now in the testbench, add about 7.5 nA, and the
-loop devices doubled in area for the zero's sigma. The rest is not yet traced device by device.
+Zero-volt sources on every device terminal at SUM and OUT in the extracted netlist showed the
+cause. The HOLD track ran beside the PLOAD track for the length of the channel (5.7 fF), so the
+clamp edge knocked the PMOS parking amplifier's load mirror off for a microsecond while the switch
+closed, and that amplifier then sourced 25 nA into OUT. A further 0.9 fC came in at the PD edge
+and 0.7 fC at the clamp edge through the OUT stubs, which crossed the PDB_A, HOLD and CLAMPB_A
+tracks. HOLD now sits between VDDA and PDB_A, away from every amplifier node, and OUT takes the
+top track next to the output switch, so its stubs cross no other track. With the same devices,
+`out_release` then gives at most 0.63 fC at code 31 over the three corners and OUT levels, and
+the macro's `wakeup` 0 fC in all 21 cases at the fast corner.
+
+Two cases of `out_release` still miss at tt, code 63 with OUT at VDDA/2 (8.6 fC) and code 0 with
+OUT at VDDA - 0.6 V (3.1 fC). There the testbench moves the core currents to the new code from the
+clamp release on, and the parking amplifiers cannot hold SUM against a 1 uA imbalance for the
+microsecond before the slow release edge closes the switch, so SUM's charge follows into OUT.
+
+## Power-down current over the limit at the fast corner
+`idd` read 52.8 nA in power-down at ff, 3.6 V, 125 C against 50 nA (26.4 nA in release 0.1).
+An operating point of the power-down state with a 0 V source in each block's supply and in the
+drains of the core's devices (scratch copy of the `idd` run at the fast corner, core as a
+schematic) put 52.9 of the 61.7 nA in idac_core: M4 and M6 16.6 nA each and M1 11.8 nA, all three
+with VGS near 0 and the full supply across them, and 7.5 nA in the n-well junctions of the loop.
+One loop half alone at the same corner draws 8.3 nA at VGS = 0 and still 4.4 nA with its gate
+0.6 V above its source, so about half of it is the drain junction to the half's own well, which
+only a drain held near the well can stop.
+- A switch in M1's drain (XPD5, outside the loop's gate-source sum) lets D1 float up to T in
+  power-down: `signoff sim idd --corner fast` 45.8 nA, `startup` 46.2 nA VDD absent. Kept.
+- The same switch in the drains of M4 and M6 gave 22 nA, but the transfer sweep out of
+  power-down then fell into a wrong state where the pull-ups of N1 and N3 let go (N1 at 0.79 V,
+  P at 0.43 V) and needed the transient fallback at six points before it stopped at the slow
+  corner. Shorting those two switches in the extracted netlist cured it. Dropped.
+- N3 held a diode drop below P and Q in power-down, to turn M4 and M6 off, gave 32 nA but left
+  N3 0.57 V low at -40 C, so the wells of M4 and M6 lifted N1 above VDDA at wake-up again and the
+  glitch at the slow corner rose from 0 to 27 fC. Dropped.
+
+## Transfer sweep that stops in one mismatch sample (open)
+In the CI runs of commits 7f63432 and ed389a5, sample 23 of the transfer sweep at tt needs the
+transient fallback at s = -4.375, where the bias comes up out of power-down, and that fallback
+stops with 'timestep too small'. Taking PD_A from 1.2 V to 0.3 V in 1 mV steps carried sample 23
+through, but sample 12 then stopped where the loop starts and N1 falls from VDDA. More Newton
+iterations (itl2 = 300) changed nothing, and ramping the reference currents up after the
+power-down switches had opened stopped sample 23 at the end of the PD ramp. A VDDA ramp from 0
+with PD low in place of the PD ramp stopped sample 12 at VDDA = 0.05 V. Each stop sits at a
+fold of the partly powered-down circuit, where the solution jumps, so no step size cures it. The
+sweep keeps its 16-step PD ramp and the sample stays open with dnl_mismatch and zero_sigma.
+
+## Model testbench sweep with the clamp released after the bias
+The model testbench first swept idac_analog out of power-down with the clamp released after the
+bias, as the transfer testbench does. At tt and -40 C that sweep needed the transient fallback,
+which failed. Releasing the clamp while still in power-down converged at tt, slow and fast and
+in every case of the model records.
+
+## Flow power grid on a small die
+At 25% core utilisation the sequencer's core was 45.6 um wide and the stock power grid stopped
+with PDN-0185. At 10% the die is 107.8 um wide and the grid builds.
