@@ -1,4 +1,4 @@
-meanzero_idac transfer, DC over every code at three OUT voltages, one sweep out of power-down
+meanzero_idac transfer, DC over every code at three OUT voltages, one sweep from the clamped state
 .include ../netlist/idac_converter.spice
 .param vdd=3.3 vdd_logic=1.2 iscale=1u
 
@@ -18,21 +18,20 @@ Iscale 0 scalesrc {iscale}
 Cscale scalesrc 0 1p
 Rscale scalesrc scalepin 1meg
 Vmscale scalepin iscale 0
-* While the power-down switches open, the input mirrors' cascodes wait for VBNC and neither pin
-* takes its current, so an ideal source would drive its node to kilovolts in DC. The diodes hold
-* it near VDDA there and are reverse biased in operation (the source side sits near 1.8 V).
+* Where the input mirrors' cascodes do not conduct (VBNC low), neither pin takes its current and
+* an ideal source would drive its node to kilovolts in DC. The diodes hold it near VDDA there and
+* are reverse biased in operation (the source side sits near 1.8 V).
 Dref refsrc vdda compliance
 Dscale scalesrc vdda compliance
 .model compliance d is=1e-15 rs=1e6
 
 * SWEEP PATH
-* One DC sweep carries the circuit out of power-down and through the codes at the three OUT
-* levels, so the only operating point solved from scratch is the power-down state, where every
-* loop device is off. A cold start at a live code has two wrong states to fall into (the loop
-* stuck low, or held by the start-up), and in some mismatch samples gmin and source stepping
-* failed there, leaving only ngspice's transient fallback.
-* -17 to -1    power-down switches open together, as the level shifter drives them, code 0, OUT low
-* -1 to -0.25  clamp released, as the sequencer does once the bias has settled
+* One DC sweep starts awake at code 0 with the clamp on, as the sequencer holds it once the bias is
+* up, and carries the circuit through the codes at the three OUT levels, so the only operating
+* point solved from scratch is the clamped one, which ngspice reaches by gmin stepping at every
+* corner and mismatch sample. An earlier sweep opened the power-down switches first, and in one
+* mismatch sample the steep rise of IREF where its shunt lets go lost Newton (doc/failures.md).
+* -1 to -0.25  clamp released, as the sequencer does once the bias has settled, code 0, OUT low
 * -1 to 63     code up at OUT low (code k at s = k)
 * 63 to 64     OUT from low to mid at code 63
 * 64 to 127    code down at OUT mid (code k at s = 127 - k)
@@ -42,8 +41,8 @@ Dscale scalesrc vdda compliance
 * VDDA/2, Newton lost the loop and ngspice solved that point again from a cold start.
 Vsweep sweep 0 0
 Bcode code 0 V = max(min(v(sweep), 63), -0.25)*(v(sweep) < 64) + (127 - v(sweep))*(v(sweep) >= 64)*(v(sweep) < 127) + max(v(sweep) - 128, 0)*(v(sweep) >= 127)
-Bpd pd_a 0 V = {vdd}*min(max((-1 - v(sweep))/16, 0), 1)
-Bpdb pdb_a 0 V = {vdd} - v(pd_a)
+Vpd pd_a 0 0
+Vpdb pdb_a 0 {vdd}
 Blevel level 0 V = 0.5 + ({vdd/2} - 0.5)*min(max(v(sweep) - 63, 0), 1) + ({vdd - 0.6} - {vdd/2})*min(max(v(sweep) - 127, 0), 1)
 
 * CODE LINES
@@ -78,12 +77,12 @@ set wr_vecnames
 option numdgt=7
 
 * OUT positive when sourced, which is current into Vout
-dc vsweep -17 191 0.0625
+dc vsweep -1 191 0.0625
 let iout = i(vout)
 let scale = i(vmscale)
 
 * INTEGER CODES
-* Point n sits at s = -17 + n/16.
+* Point n sits at s = -1 + n/16.
 setplot new
 let code = vector(64)
 let iout_low = vector(64)
@@ -92,10 +91,10 @@ let iout_high = vector(64)
 let iscale = vector(64)
 let k = 0
 while k < 64
-  let iout_low[k] = dc1.iout[16*(k + 17)]
-  let iout_mid[k] = dc1.iout[16*(144 - k)]
-  let iout_high[k] = dc1.iout[16*(145 + k)]
-  let iscale[k] = dc1.scale[16*(145 + k)]
+  let iout_low[k] = dc1.iout[16*(k + 1)]
+  let iout_mid[k] = dc1.iout[16*(128 - k)]
+  let iout_high[k] = dc1.iout[16*(129 + k)]
+  let iscale[k] = dc1.scale[16*(129 + k)]
   let k = k + 1
 end
 wrdata transfer.dat code iout_low iout_mid iout_high iscale

@@ -156,11 +156,10 @@ found in the revised plan. A row that is still open names its line in ``signoff/
        transient fallback.
      - high
      - The transient testbenches run the sequencer's RTL through d_cosim. ``transfer`` makes one
-       DC sweep out of power-down. A start-up that injects only while T is low and N1 is not
+       DC sweep from the clamped state at code 0. A start-up that injects only while T is low and N1 is not
        high (XSU, XSV). rshunt where the n-well diodes stall gmin stepping.
-     - Every run of every testbench in CI, with the fallback counted from the run logs. The one
-       sample that still stops at tt is listed under ``transfer_fallback``,
-       ``idac:spec:dnl_mismatch`` and ``idac:spec:zero_sigma``.
+     - Every run of every testbench in CI, with the fallback counted from the run logs; all 30
+       ``transfer`` samples run (``dnl_mismatch``, ``zero_sigma``).
    * - R2
      - One ngspice run looped over codes and OUT levels, and CI took 34 to 41 minutes.
      - high

@@ -57,7 +57,7 @@ XPD3 I5A PD_A VSSA VSSA sg13_hv_nmos w=1u l=0.5u ; sink gate line low
 * through M3. A switch in its drain, outside the loop's gate-source sum, opens that path in
 * power-down, and D1 floats up to T. It carries at most 1.1 uA active, a 1 mV drop. Drain switches
 * on M4 and M6 would stop their 17 nA each (half of it their drain junctions) too, but with them
-* the transfer sweep out of power-down falls into a wrong operating point (doc/failures.md).
+* the transfer sweep of the time, out of power-down, fell into a wrong state (doc/failures.md).
 XPD5 D1 PDB_A VSSA VSSA sg13_hv_nmos w=1u l=0.5u ; M1 drain, opens in power-down
 
 .ends idac_core

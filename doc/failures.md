@@ -201,16 +201,21 @@ only a drain held near the well can stop.
   N3 0.57 V low at -40 C, so the wells of M4 and M6 lifted N1 above VDDA at wake-up again and the
   glitch at the slow corner rose from 0 to 27 fC. Dropped.
 
-## Transfer sweep that stops in one mismatch sample (open)
-In the CI runs of commits 7f63432 and ed389a5, sample 23 of the transfer sweep at tt needs the
-transient fallback at s = -4.375, where the bias comes up out of power-down, and that fallback
-stops with 'timestep too small'. Taking PD_A from 1.2 V to 0.3 V in 1 mV steps carried sample 23
-through, but sample 12 then stopped where the loop starts and N1 falls from VDDA. More Newton
-iterations (itl2 = 300) changed nothing, and ramping the reference currents up after the
-power-down switches had opened stopped sample 23 at the end of the PD ramp. A VDDA ramp from 0
-with PD low in place of the PD ramp stopped sample 12 at VDDA = 0.05 V. Each stop sits at a
-fold of the partly powered-down circuit, where the solution jumps, so no step size cures it. The
-sweep keeps its 16-step PD ramp and the sample stays open with dnl_mismatch and zero_sigma.
+## Transfer sweep that stopped in one mismatch sample (fixed)
+The transfer sweep used to start in power-down and open the power-down switches over 16 code
+steps. In the CI runs of this tree before the fix, sample 23 at tt needed the transient fallback
+at s = -4.375, and that fallback stopped with 'timestep too small'. Nine changes to that ramp
+(listed in the pending list of the time) moved the stop from sample to sample. Scratch runs of
+sample 23 then showed the cause: where PD_A falls to about 0.7 V, XPDI can no longer sink the
+1 uA reference, and IREF rises from 0.15 V to 0.95 V and VBNC from 0 to 0.45 V within a
+fiftieth of a code step. At 0.0002 code steps the path is smooth (no fold, as the earlier note
+here supposed), but a sixteenth-code step lands Newton far from it, and gmin and source
+stepping failed from there. The fix drops the ramp: the sweep starts awake at code 0 with the
+clamp on, the state the sequencer holds once the bias is up. ngspice solves that cold start by
+dynamic gmin stepping at tt, slow and fast and in all 30 samples, with no transient fallback
+(`signoff sim signoff/idac.toml transfer --corner tt --samples 30` and `--corner slow,fast`,
+scratch runs on commit 4585465 with the new deck), and the integer codes of the 29 samples that
+ran both ways agree with the old sweep's CI figures to better than 0.0001 LSB.
 
 ## Model testbench sweep with the clamp released after the bias
 The model testbench first swept idac_analog out of power-down with the clamp released after the
