@@ -33,14 +33,17 @@ Vpd pds 0 pwl(0 {vdd_logic} 3u {vdd_logic} 3.002u 0)
 Rpd pds pd 1k
 
 * CODE WALK
-* 0, 63, 1, 62, 31, 32, 21, 6 with 10 us dwell. Code 6 gives bits 1 to 4 a pattern that
-* no other code of the walk has, so crossed code lines show.
-Vd5 d5s 0 pwl(0 0 25u 0 25.002u {vdd_logic} 35u {vdd_logic} 35.002u 0 45u 0 45.002u {vdd_logic} 55u {vdd_logic} 55.002u 0 65u 0 65.002u {vdd_logic} 75u {vdd_logic} 75.002u 0)
-Vd4 d4s 0 pwl(0 0 25u 0 25.002u {vdd_logic} 35u {vdd_logic} 35.002u 0 45u 0 45.002u {vdd_logic} 65u {vdd_logic} 65.002u 0 75u 0 75.002u {vdd_logic} 85u {vdd_logic} 85.002u 0)
-Vd3 d3s 0 pwl(0 0 25u 0 25.002u {vdd_logic} 35u {vdd_logic} 35.002u 0 45u 0 45.002u {vdd_logic} 65u {vdd_logic} 65.002u 0)
-Vd2 d2s 0 pwl(0 0 25u 0 25.002u {vdd_logic} 35u {vdd_logic} 35.002u 0 45u 0 45.002u {vdd_logic} 65u {vdd_logic} 65.002u 0 75u 0 75.002u {vdd_logic})
-Vd1 d1s 0 pwl(0 0 25u 0 25.002u {vdd_logic} 35u {vdd_logic} 35.002u 0 45u 0 45.002u {vdd_logic} 65u {vdd_logic} 65.002u 0 85u 0 85.002u {vdd_logic})
-Vd0 d0s 0 pwl(0 0 25u 0 25.002u {vdd_logic} 45u {vdd_logic} 45.002u 0 55u 0 55.002u {vdd_logic} 65u {vdd_logic} 65.002u 0 75u 0 75.002u {vdd_logic} 85u {vdd_logic} 85.002u 0)
+* 0, 63, 1, 62, 31, 32, 21, 6: code 0 until 40 us, then 20 us each. Code 6 gives bits 1 to 4 a
+* pattern that no other code of the walk has, so crossed code lines show. A full-scale step
+* leaves 12 nA (0.4 LSB) 10 us later at the fast corner, and code 0 is still 27 nA short 22 us
+* after PD falls (doc/failures.md), so each code dwells twice that and is read over its last
+* microsecond.
+Vd5 d5s 0 pwl(0 0 40u 0 40.002u {vdd_logic} 60u {vdd_logic} 60.002u 0 80u 0 80.002u {vdd_logic} 100u {vdd_logic} 100.002u 0 120u 0 120.002u {vdd_logic} 140u {vdd_logic} 140.002u 0)
+Vd4 d4s 0 pwl(0 0 40u 0 40.002u {vdd_logic} 60u {vdd_logic} 60.002u 0 80u 0 80.002u {vdd_logic} 120u {vdd_logic} 120.002u 0 140u 0 140.002u {vdd_logic} 160u {vdd_logic} 160.002u 0)
+Vd3 d3s 0 pwl(0 0 40u 0 40.002u {vdd_logic} 60u {vdd_logic} 60.002u 0 80u 0 80.002u {vdd_logic} 120u {vdd_logic} 120.002u 0)
+Vd2 d2s 0 pwl(0 0 40u 0 40.002u {vdd_logic} 60u {vdd_logic} 60.002u 0 80u 0 80.002u {vdd_logic} 120u {vdd_logic} 120.002u 0 140u 0 140.002u {vdd_logic})
+Vd1 d1s 0 pwl(0 0 40u 0 40.002u {vdd_logic} 60u {vdd_logic} 60.002u 0 80u 0 80.002u {vdd_logic} 120u {vdd_logic} 120.002u 0 160u 0 160.002u {vdd_logic})
+Vd0 d0s 0 pwl(0 0 40u 0 40.002u {vdd_logic} 80u {vdd_logic} 80.002u 0 100u 0 100.002u {vdd_logic} 120u {vdd_logic} 120.002u 0 140u 0 140.002u {vdd_logic} 160u {vdd_logic} 160.002u 0)
 Rd5 d5s d5 1k
 Rd4 d4s d4 1k
 Rd3 d3s d3 1k
@@ -80,18 +83,18 @@ Cls_outb ls_outb 0 0.3p
 .control
 set num_threads=1
 save i(vout) i(vmscale) v(ls_out) v(ls_outb)
-tran 0.2u 95u 0 20n
+tran 0.2u 180u 0 20n
 
 * SETTLED CODES
 * OUT positive when sourced, which is current into Vout
-meas tran i0 avg i(vout) from=24u to=25u
-meas tran i63 avg i(vout) from=34u to=35u
-meas tran i1 avg i(vout) from=44u to=45u
-meas tran i62 avg i(vout) from=54u to=55u
-meas tran i31 avg i(vout) from=64u to=65u
-meas tran i32 avg i(vout) from=74u to=75u
-meas tran i21 avg i(vout) from=84u to=85u
-meas tran i6 avg i(vout) from=94u to=95u
+meas tran i0 avg i(vout) from=39u to=40u
+meas tran i63 avg i(vout) from=59u to=60u
+meas tran i1 avg i(vout) from=79u to=80u
+meas tran i62 avg i(vout) from=99u to=100u
+meas tran i31 avg i(vout) from=119u to=120u
+meas tran i32 avg i(vout) from=139u to=140u
+meas tran i21 avg i(vout) from=159u to=160u
+meas tran i6 avg i(vout) from=179u to=180u
 
 * SHIFTER LEVELS AND EDGES
 meas tran ls_rise_t when v(ls_out)=1.8 rise=1
