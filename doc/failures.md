@@ -217,6 +217,18 @@ dynamic gmin stepping at tt, slow and fast and in all 30 samples, with no transi
 scratch runs on commit 4585465 with the new deck), and the integer codes of the 29 samples that
 ran both ways agree with the old sweep's CI figures to better than 0.0001 LSB.
 
+## Function testbench that read unsettled codes (fixed)
+The function testbench held code 0 until 25 us and each later code 10 us, and read each over
+the last microsecond. The CI run of commit 4585465 gave 0.43, 0.25 and 0.85 LSB at tt, slow and
+fast, against 0.09 LSB of INL in the DC transfer at fast, and the crossings gave 0.87 LSB at ff,
+2.2 V, 125 C. A scratch run of the fast corner with OUT written out showed why: code 0 was still
+27 nA short at 24.9 us, 22 us after PD fell, and a full-scale step still 12 nA (0.4 LSB) off
+10 us later, with a tail of about 2.4 us time constant, so every code sat off the line through
+two unsettled end points. The row asks for settled codes. Code 0 now holds until 40 us and each
+later code 20 us: the function error reads 0.024, 0.033 and 0.021 LSB at tt, slow and fast
+(`signoff sim signoff/idac.toml function --corner tt,slow,fast`, scratch run on the files of
+commit 84e7da8).
+
 ## Model testbench sweep with the clamp released after the bias
 The model testbench first swept idac_analog out of power-down with the clamp released after the
 bias, as the transfer testbench does. At tt and -40 C that sweep needed the transient fallback,
