@@ -8,7 +8,8 @@ below come from that run on 2026-12-25 on the files of commit 0c2b1f7 (4.7 minut
 CPU minutes), with the function rows run again after the function testbench was given longer dwells
 (on the files of commit 84e7da8), with idac_core and idac_out extracted from their layouts, the
 other blocks as schematics, and no mismatch. Every one of the 12 runs converged in its own
-analysis: the run logs show gmin stepping completed and no transient fallback.
+analysis, and so did the four reruns of function: the run logs show gmin stepping completed and no
+transient fallback.
 
 | corner | process | VDDA | temp | passives |
 |---|---|---|---|---|
