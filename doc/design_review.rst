@@ -27,7 +27,7 @@ Plan review
        mirror, so Iout is unchanged. The sequencer holds code 31 through the bias phase and
        applies D at clamp release.
      - ``wakeup`` (codes 63, 1, 8, 31, 32, 55, 62) and ``function`` (walk through 0, 63, 1, 62
-       with 10 us dwell).
+       with 20 us dwell, read settled).
    * - 2
      - The matching budget used twice the real sensitivity of the zero to a ratio error between
        the I2 and I5 paths, which made the mirrors nine times too large and their gate lines too

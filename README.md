@@ -45,25 +45,23 @@ Mode" (P. Vinodhini, C. Anandhan), section II.
 
 ## Results
 
-The datasheet is doc/datasheet.md, with its curves and the layouts. Every transistor figure
-below comes from the clean-clone `.ci/run` of commit ed389a5 on 2026-12-25, which took 19.4
-minutes of wall time and 137 CPU minutes on 8 cores. The model, logic and flow figures come from
-the clean-clone run of commit a4ea432, which took 20.6 minutes of wall time and 144 CPU
-minutes. idac_core and idac_out are simulated from their extracted layouts (capacitance only),
-the other blocks from their schematics, and the transient testbenches run the sequencer's RTL.
-Verdicts of both runs: idac_core SIGNOFF PASS, idac_out SIGNOFF OPEN, idac SIGNOFF OPEN.
-Corners: tt (3.3 V, 27 C), slow (ss, 2.2 V, -40 C, VDD 1.08 V), fast (ff, 3.6 V, 125 C, VDD
-1.32 V).
+The datasheet is doc/datasheet.md, with its curves and the layouts. Every figure below comes
+from the clean-clone `.ci/run` of commit 4d5a8ca on 2026-12-25, which took 23.8 minutes of wall
+time on 8 cores (three scratch simulations shared the machine for its first minutes). idac_core
+and idac_out are simulated from their extracted layouts (capacitance only), the other blocks
+from their schematics, and the transient testbenches run the sequencer's RTL. Verdicts: idac_core
+SIGNOFF PASS, idac_out SIGNOFF OPEN, idac SIGNOFF PASS. Corners: tt (3.3 V, 27 C), slow (ss,
+2.2 V, -40 C, VDD 1.08 V), fast (ff, 3.6 V, 125 C, VDD 1.32 V).
 
 | row | bench | limit | tt | slow | fast |
 |---|---|---|---|---|---|
-| function_tt, function | function | 1 LSB | 0.43 LSB | 0.25 LSB | 0.85 LSB |
+| function_tt, function | function | 1 LSB | 0.024 LSB | 0.033 LSB | 0.021 LSB |
 | inl | transfer | 1 LSB | 0.092 LSB | 0.066 LSB | 0.088 LSB |
 | full_scale | transfer | 3 % | 0.42 % | 0.32 % | 0.35 % |
-| dnl_mismatch (30 samples) | transfer | 0.5 LSB | 0.239 LSB over 29 (open) | | |
-| zero_sigma (30 samples) | transfer | 0.5 LSB | 0.219 LSB over 29 (open) | | |
+| dnl_mismatch (30 samples) | transfer | 0.5 LSB | 0.239 LSB | | |
+| zero_sigma (30 samples) | transfer | 0.5 LSB | 0.227 LSB | | |
 | inl_low_scale (stretch, 100 nA, 125 C) | transfer | 1 LSB | 0.112 LSB | | |
-| wakeup (code 63) | wakeup | 25 us | 20.8 us | 19.9 us | 22.4 us |
+| wakeup (code 63) | wakeup | 25 us | 20.7 us | 19.9 us | 22.4 us |
 | wakeup_codes (7 codes x 3 OUT levels) | wakeup | 25 us | 21.1 us | 20.1 us | 22.8 us |
 | wakeup_glitch (7 codes x 3 OUT levels) | wakeup | 2 fC | 0 fC | 0 fC | 0 fC |
 | startup (both start states) | startup | 25 us | 20.7 us | 19.9 us | 22.3 us |
@@ -83,16 +81,15 @@ Corners: tt (3.3 V, 27 C), slow (ss, 2.2 V, -40 C, VDD 1.08 V), fast (ff, 3.6 V,
 | out_error (idac_out alone) | out_transfer | 0.25 LSB | 0.014 LSB | 0.007 LSB | 0.038 LSB |
 | out_release_glitch (idac_out alone) | out_release | 2 fC | 8.6 fC worst (open) | 0.63 fC | 0.58 fC |
 
-The four planted faults are caught in both runs: fault_circuit_block by inl, fault_circuit_output
-by model_fs_error, fault_logic by logic_bench and fault_layout by the LVS of idac_core.
+The four planted faults are caught: fault_circuit_block by inl, fault_circuit_output by
+model_fs_error, fault_logic by logic_bench and fault_layout by the LVS of idac_core.
 
-The mismatch rows run at tt. One of the 30 mismatch samples stops in the transfer sweep out of
-power-down, so dnl_mismatch and zero_sigma have no figure for it and stay open; the other 29 are
-given. The output stage alone misses 2 fC in two of its 27 cases, at tt with the core currents
-stepped at the clamp release, while the macro's wake-up glitch is 0 fC in all 63. Both stand with
-their attempts in `signoff/pending`. The layouts are in doc/layout_idac_core.png and
-doc/layout_idac_out.png, the crossings of the ranges in doc/crossings.md, the matching budget in
-doc/matching.md and the model's records in doc/model_records.md.
+The mismatch rows run at tt, over all 30 samples. The output stage alone misses 2 fC in two of
+its 27 cases, at tt with the core currents stepped at the clamp release, while the macro's
+wake-up glitch is 0 fC in all 63; that row stands with its attempts in `signoff/pending`. The
+layouts are in doc/layout_idac_core.png and doc/layout_idac_out.png, the crossings of the ranges
+in doc/crossings.md, the matching budget in doc/matching.md and the model's records in
+doc/model_records.md.
 
 ## Pins
 

@@ -51,7 +51,7 @@ transmission gate.
 
 ## Electrical characteristics
 
-The figures come from the clean-clone CI run of commit ed389a5 on 2026-12-25, with Iscale and
+The figures come from the clean-clone CI run of commit 4d5a8ca on 2026-12-25, with Iscale and
 IREF at 1 uA through 1 MOhm and OUT held through 10 kOhm with 10 pF. idac_core and idac_out are
 simulated from their extracted layouts (capacitance only), the other analog blocks from their
 schematics, and the sequencer as its RTL. Corners: tt (3.3 V, 27 C, VDD 1.2 V), slow (ss, 2.2 V,
@@ -62,10 +62,10 @@ fixed-seed samples at tt.
 |---|---|---|---|---|---|
 | INL | every code, OUT at 0.5 V, VDDA/2 and VDDA - 0.6 V | 0.092 LSB | 0.066 LSB | 0.088 LSB | 1 LSB |
 | INL | Iscale 100 nA, 125 C | 0.112 LSB | | | 1 LSB (stretch) |
-| DNL | worst mismatch sample | 0.239 LSB (29 of 30 samples) | | | 0.5 LSB |
-| zero error sigma | mismatch samples, OUT at VDDA/2 | 0.219 LSB (29 of 30 samples) | | | 0.5 LSB |
+| DNL | worst of 30 mismatch samples | 0.239 LSB | | | 0.5 LSB |
+| zero error sigma | 30 mismatch samples, OUT at VDDA/2 | 0.227 LSB | | | 0.5 LSB |
 | full-scale error | against ISCALE | 0.42 % | 0.32 % | 0.35 % | 3 % |
-| settled code error | codes stepped through the pins after wake-up | 0.43 LSB | 0.25 LSB | 0.85 LSB | 1 LSB |
+| settled code error | codes stepped through the pins after wake-up | 0.024 LSB | 0.033 LSB | 0.021 LSB | 1 LSB |
 | supply current | active, worst of codes 0 and 63 | 9.8 uA | | | 15 uA |
 | supply current | power-down | | | 45.8 nA | 50 nA |
 | supply current | VDD absent, PD low | 10.4 nA | 6.7 nA | 46.2 nA | 50 nA |
@@ -73,14 +73,10 @@ fixed-seed samples at tt.
 | loop phase margin | codes 0, 31 and 63 | 82.2 deg | 82.8 deg | 85.3 deg | 60 deg |
 | loop step overshoot | 20 nA into N1, codes 0 and 63 | 0.22 % | 0 % | 2.2 % | 14.5 % |
 
-In one of the 30 mismatch samples the transfer sweep out of power-down stops before it reaches
-the codes (a fold of the partly powered-down circuit), so the DNL and zero figures cover 29
-samples. Over all 30, the CI run of commit c7b8ca1 gave 0.237 LSB and 0.286 LSB.
-
 The Verilog-A model (model/idac.va) takes its parameters from runs of the blocks at each corner.
 Its full scale agrees with the transistors' at codes 0 and 63 within 0.014 % at tt, 0.011 %
 at slow and 0.008 % at fast, and its own full-scale error is 0.33 % at worst (CI run of
-commit a4ea432). doc/model_records.md holds every code at three scale currents and temperatures,
+commit 4d5a8ca). doc/model_records.md holds every code at three scale currents and temperatures,
 from the model.
 
 ## Power-down and wake-up
@@ -95,10 +91,15 @@ leaves as a current inside the glitch band.
 
 | parameter | condition | tt | slow | fast | limit |
 |---|---|---|---|---|---|
-| wake-up | code 63, PD falling to OUT within 0.5 LSB | 20.8 us | 19.9 us | 22.4 us | 25 us |
+| wake-up | code 63, PD falling to OUT within 0.5 LSB | 20.7 us | 19.9 us | 22.4 us | 25 us |
 | wake-up | codes 63, 1, 8, 31, 32, 55, 62 at three OUT levels | 21.1 us | 20.1 us | 22.8 us | 25 us |
 | glitch charge | outside 0 to the final value, widened by 0.5 LSB | 0 fC | 0 fC | 0 fC | 2 fC |
 | start-up | VDDA ramp from 0.1 V with PD high, both loop states | 20.7 us | 19.9 us | 22.3 us | 25 us |
+
+A code change after wake-up settles within 0.5 LSB in 7.7 us at tt, 6.9 us at slow and 9.4 us
+at fast for the full-scale steps 0 to 63, 63 to 1 and 1 to 62, with OUT at VDDA/2 (scratch runs
+of the function testbench with OUT written out, on the files of commit 84e7da8). Code 0 comes
+within 0.5 LSB 21.5, 20.6 and 23.6 us after PD falls in the same runs.
 
 D is not registered. After wake-up it passes straight to the array, so no setup or hold time to
 CLK applies and a stopped clock does not freeze the code. With VDD absent the level shifters put
@@ -117,14 +118,14 @@ the macro in power-down.
 ![Loop gain](datasheet_loop.png)
 
 The plots are drawn by `make datasheet` (scripts/plot_datasheet.py) from the data of a signoff run
-of signoff/idac.toml. The ones here come from the CI run of commit ed389a5.
+of signoff/idac.toml. The ones here come from the CI run of commit 4d5a8ca.
 
 ## Sequencer
 
 The sequencer passes its self-checking Icarus testbench and reset test with no failure and no
 unknown output. The stock OpenROAD flow of the kit places and routes it at 1 MHz with a 5% derate
 with 599.6 ns of setup slack, 0.122 ns of hold slack and 0 routing
-violations (CI run of commit a4ea432, flow/README.md).
+violations (CI run of commit 4d5a8ca, flow/README.md).
 
 ## Layout
 
@@ -146,5 +147,5 @@ DRC clean and match their schematics in LVS.
 
 The output stage alone misses its 2 fC project row at two of 27 cases in its own testbench (tt,
 code 63 at VDDA/2 and code 0 at VDDA - 0.6 V), where the testbench steps the core currents at the
-clamp release, and one mismatch sample of the transfer sweep stops. Both are listed with their
-attempts in signoff/pending.
+clamp release. It is listed with its attempts in signoff/pending; the macro's own wake-up glitch
+is 0 fC in all 63 cases.

@@ -162,10 +162,11 @@ transient fallback solved (`out_transfer` read 3.5 LSB at tt); leakers that are 
 
 ## Glitch of the extracted output stage
 The release path above meets 2 fC with idac_out as a schematic, but not extracted. `out_release`
-read up to 8.5 fC (fast, code 31, OUT 0.5 V) and the macro's `wakeup` 4.9 fC in the CI run of
-commit 7f63432. Capacitance added to REL_A alone reproduced it in the schematic (5 fF gave 2.2 fC),
-and placing the release devices together cut REL_A from 54 fF to 13.6 fF, but a smaller XCR mended
-one case and not the others.
+read up to 8.5 fC (fast, code 31, OUT 0.5 V) and the macro's `wakeup` 4.9 fC in a clean-clone CI
+run of 2026-12-25 on the tree before the track change below (that run's commit is not in this
+history). Capacitance added to REL_A alone reproduced it in the schematic (5 fF gave 2.2 fC), and
+placing the release devices together cut REL_A from 54 fF to 13.6 fF, but a smaller XCR mended one
+case and not the others.
 
 Zero-volt sources on every device terminal at SUM and OUT in the extracted netlist showed the
 cause. The HOLD track ran beside the PLOAD track for the length of the channel (5.7 fF), so the
