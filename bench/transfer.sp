@@ -1,5 +1,6 @@
 meanzero_idac transfer, DC over every code at three OUT voltages, one sweep from the clamped state
 .include ../netlist/idac_converter.spice
+.include loop_wells.spice
 .param vdd=3.3 vdd_logic=1.2 iscale=1u
 
 * SUPPLIES
@@ -69,6 +70,10 @@ Rout outsrc out 10k
 Cout out 0 10p
 
 XDUT vdda 0 iref iscale c5 c4 c3 c2 c1 c0 cb5 cb4 cb3 cb2 cb1 cb0 pd_a pdb_a clampb_a out idac_converter
+
+* N-WELL JUNCTIONS OF THE LOOP DEVICES
+* Their leakage at 125 C is a few percent of a 100 nA scale current.
+XWELLS xdut.xcore.t xdut.n1 xdut.isrc 0 loop_wells
 
 .control
 set num_threads=1
