@@ -18,10 +18,13 @@ module idac(VDDA, VSSA, VDD, VSS, IREF, ISCALE, CODE5, CODE4, CODE3, CODE2, CODE
     parameter real k_stand5 = 4.5/63 from [0:inf);      // standing current on I5A
 
     // TRANSLINEAR LOOP
-    // I4/I6 = k_loop (I2/I5)^a_loop and I4 + I6 = k_sum ISRC. The ideal loop has all three at 1.
+    // r = k_loop (I2/I5)^a_loop, I4 + I6 = k_sum ISRC, and each output takes the fraction k_cross of
+    // that sum whatever the code (the n-well leakage hot, at a low scale current), the rest split
+    // as r to 1. The ideal loop has k_loop, a_loop and k_sum at 1 and k_cross at 0.
     parameter real k_loop = 1.0 from (0:inf);
     parameter real a_loop = 1.0 from (0:inf);
     parameter real k_sum = 1.0 from (0:inf);
+    parameter real k_cross = 0.0 from [0:0.5);
 
     // OUTPUT STAGE
     parameter real k_source = 1.0 from [0:inf);
@@ -73,8 +76,8 @@ module idac(VDDA, VSSA, VDD, VSS, IREF, ISCALE, CODE5, CODE4, CODE3, CODE2, CODE
         // TRANSLINEAR LOOP
         // The floor keeps the ratio defined in power-down, where both inputs are zero.
         ratio = k_loop*pow((i2 + 1e-18)/(i5 + 1e-18), a_loop);
-        i4 = k_sum*i_src*ratio/(1 + ratio);
-        i6 = k_sum*i_src/(1 + ratio);
+        i4 = k_sum*i_src*(k_cross + (1 - 2*k_cross)*ratio/(1 + ratio));
+        i6 = k_sum*i_src*(k_cross + (1 - 2*k_cross)/(1 + ratio));
 
         // OUTPUT STAGE
         v_mid = 0.5*V(VDDA, VSSA);

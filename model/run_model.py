@@ -233,9 +233,22 @@ let i2_0 = dc2.vm2#branch[last]
 let i5_0 = dc2.vm5#branch[last]
 let isrc_0 = dc2.vms#branch[last]
 print i4_63 i6_63 i2_63 i5_63 isrc_63 i4_0 i6_0 i2_0 i5_0 isrc_0
-.endc
+""" + INNER_POINTS + """.endc
 .end
 """
+
+
+# Inner points of the core sweeps, for the loop fit: the midscale pair, then a quarter, a half and
+# three quarters of the way to each end code (points 16, 32 and 48 of each half-unit sweep)
+INNER_POINTS = "".join(
+    f"let {kind}_{name} = {plot}.{meter}#branch[{index}]\n"
+    for name, plot, index in [("mid", "dc1", 0)] + [(f"{side}{index}", plot, index)
+                                                   for side, plot in (("p", "dc1"), ("m", "dc2"))
+                                                   for index in (16, 32, 48)]
+    for kind, meter in (("i4", "vm4"), ("i6", "vm6"), ("i2", "vm2"), ("i5", "vm5"))
+) + "print " + " ".join(f"{kind}_{name}" for name in ["mid"] + [f"{side}{index}" for side in "pm" for index in (16, 32, 48)]
+                        for kind in ("i4", "i6", "i2", "i5")) + "\n"
+LOOP_POINTS = ["0", "63", "mid"] + [f"{side}{index}" for side in "pm" for index in (16, 32, 48)]
 
 
 # OUTPUT STAGE
@@ -306,6 +319,38 @@ option numdgt=7
     return text + ".endc\n.end\n"
 
 
+# LOOP FIT
+def loop_line(points, cross):
+    """k and a by least squares in log(r) against log(I2/I5) for one crossing fraction, and the largest miss in I4/(I4 + I6)."""
+    u = [math.log(i2/i5) for i2, i5, _ in points]
+    w = [math.log((y - cross)/(1 - y - cross)) for _, _, y in points]
+    mean_u, mean_w = sum(u)/len(u), sum(w)/len(w)
+    slope = sum((a - mean_u)*(b - mean_w) for a, b in zip(u, w))/sum((a - mean_u)**2 for a in u)
+    gain = math.exp(mean_w - slope*mean_u)
+    miss = 0.0
+    for (i2, i5, y) in points:
+        r = gain*(i2/i5)**slope
+        miss = max(miss, abs(cross + (1 - 2*cross)*r/(1 + r) - y))
+    return gain, slope, miss
+
+
+def fit_loop(loop):
+    """k_loop, a_loop and k_cross: the crossing fraction c that leaves the smallest miss, by golden section."""
+    points = [(loop[f"i2_{name}"], loop[f"i5_{name}"], loop[f"i4_{name}"]/(loop[f"i4_{name}"] + loop[f"i6_{name}"]))
+              for name in LOOP_POINTS]
+    low, high = 0.0, 0.999*min(min(y, 1 - y) for _, _, y in points)
+    ratio = (math.sqrt(5) - 1)/2
+    for _ in range(60):
+        a, b = high - ratio*(high - low), low + ratio*(high - low)
+        if loop_line(points, a)[2] <= loop_line(points, b)[2]:
+            high = b
+        else:
+            low = a
+    cross = (low + high)/2
+    gain, slope, _ = loop_line(points, cross)
+    return {"k_loop": gain, "a_loop": slope, "k_cross": cross}
+
+
 # FIT
 def fit(full, blocks, loop, stage):
     """Model parameters from the block runs."""
@@ -320,12 +365,8 @@ def fit(full, blocks, loop, stage):
     parameters["k_stand2"] = blocks["i2_0"]/iref
     parameters["k_stand5"] = blocks["i5_63"]/blocks["iref_63"]
 
-    # I4/I6 = k (I2/I5)^a through the two end codes
-    ratio_out = [loop[f"i4_{code}"]/loop[f"i6_{code}"] for code in (0, 63)]
-    ratio_in = [loop[f"i2_{code}"]/loop[f"i5_{code}"] for code in (0, 63)]
-    exponent = math.log(ratio_out[1]/ratio_out[0])/math.log(ratio_in[1]/ratio_in[0])
-    parameters["k_loop"] = math.exp(math.log(ratio_out[1]) - exponent*math.log(ratio_in[1]))
-    parameters["a_loop"] = exponent
+    # I4/(I4 + I6) = c + (1 - 2c) r/(1 + r) with r = k (I2/I5)^a, over the nine points of the core sweeps
+    parameters.update(fit_loop(loop))
     parameters["k_sum"] = sum((loop[f"i4_{code}"] + loop[f"i6_{code}"])/loop[f"isrc_{code}"] for code in (0, 63))/2
 
     # Source and sink ratios at VDDA/2, conductance from the slope over 0.4 V
@@ -354,6 +395,7 @@ def figures_of(parameters):
     shown["standing5_units"] = 63*parameters["k_stand5"]
     shown["loop_gain"] = parameters["k_loop"]
     shown["loop_exponent"] = parameters["a_loop"]
+    shown["loop_cross"] = parameters["k_cross"]
     shown["loop_sum"] = parameters["k_sum"]
     shown["source_ratio"] = parameters["k_source"]
     shown["sink_ratio"] = parameters["k_sink"]
@@ -376,6 +418,7 @@ def characterise(folder, header, netlist, iscale=1e-6):
 
     loop = run_deck("core", core(header, netlist, iscale, full), folder)
     need(loop, [f"{kind}_{code}" for kind in ("i4", "i6", "i2", "i5", "isrc") for code in (0, 63)], "core")
+    need(loop, [f"{kind}_{name}" for kind in ("i4", "i6", "i2", "i5") for name in LOOP_POINTS], "core")
 
     stage = run_deck("output", output(header, netlist, iscale, loop), folder)
     need(stage, [f"out_{code}_{name}" for code in (0, 63) for name in ("low", "mid", "high")], "output")
