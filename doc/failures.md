@@ -236,6 +236,18 @@ bias, as the transfer testbench does. At tt and -40 C that sweep needed the tran
 which failed. Releasing the clamp while still in power-down converged at tt, slow and fast and
 in every case of the model records.
 
+## Model INL at a low scale current, hot (fixed)
+The model took k_loop and a_loop through the two end codes of the core testbench. At 100 nA and
+125 C the n-well leakage hands each loop output about 2% of the loop's sum whatever the code, and
+the two-point fit read that as a_loop = 0.893, so the model's records gave 0.886 LSB of INL
+where the core itself, fed the same currents, stays within 0.114 LSB of the line through its end
+codes. The model now has a crossing fraction k_cross, and k_loop, a_loop and k_cross are fitted
+over nine points of the core sweeps (the end codes, midscale and a quarter, a half and three
+quarters of the way to each end). The records give 0.123 LSB there, and the fit misses the
+core's own points by at most 0.007 LSB in every row (`make model_records` on commit 0a353cb). Its
+full-scale error there, -7.08%, agrees with the transistors' -7.07% in the transfer testbench at tt,
+now that it carries the wells too.
+
 ## Flow power grid on a small die
 At 25% core utilisation the sequencer's core was 45.6 um wide and the stock power grid stopped
 with PDN-0185. At 10% the die is 107.8 um wide and the grid builds.
