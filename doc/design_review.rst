@@ -185,7 +185,8 @@ found in the revised plan. A row that is still open names its line in ``signoff/
      - ``bench/loop_wells.spice`` hangs the kit's n-well diode on each node, sized per well. A
        switch in M1's drain (XPD5) opens M1's leakage path in power-down, which keeps the
        junctions' current within the power-down limit.
-     - ``stability``, ``wakeup``, ``startup`` and ``idd`` (``idd_powerdown``).
+     - ``stability``, ``wakeup``, ``startup``, ``idd`` (``idd_powerdown``), ``transfer``,
+       ``function`` and the model testbench.
    * - R6
      - The loop was opened in a renamed copy of the core, so the drawn core was never in it.
      - medium

@@ -46,21 +46,21 @@ Mode" (P. Vinodhini, C. Anandhan), section II.
 ## Results
 
 The datasheet is doc/datasheet.md, with its curves and the layouts. Every figure below comes
-from the clean-clone `.ci/run` of commit 4d5a8ca on 2026-12-25, which took 23.8 minutes of wall
-time on 8 cores (three scratch simulations shared the machine for its first minutes). idac_core
-and idac_out are simulated from their extracted layouts (capacitance only), the other blocks
-from their schematics, and the transient testbenches run the sequencer's RTL. Verdicts: idac_core
-SIGNOFF PASS, idac_out SIGNOFF OPEN, idac SIGNOFF PASS. Corners: tt (3.3 V, 27 C), slow (ss,
-2.2 V, -40 C, VDD 1.08 V), fast (ff, 3.6 V, 125 C, VDD 1.32 V).
+from the clean-clone `.ci/run` of commit 217969f on 2026-12-25, which took 21.2 minutes of wall
+time and 152 CPU minutes on 8 cores. idac_core and idac_out are simulated from their extracted
+layouts (capacitance only), the other blocks from their schematics, and the transient
+testbenches run the sequencer's RTL. Verdicts: idac_core SIGNOFF PASS, idac_out SIGNOFF OPEN,
+idac SIGNOFF PASS. Corners: tt (3.3 V, 27 C), slow (ss, 2.2 V, -40 C, VDD 1.08 V), fast (ff,
+3.6 V, 125 C, VDD 1.32 V).
 
 | row | bench | limit | tt | slow | fast |
 |---|---|---|---|---|---|
 | function_tt, function | function | 1 LSB | 0.024 LSB | 0.033 LSB | 0.021 LSB |
-| inl | transfer | 1 LSB | 0.092 LSB | 0.066 LSB | 0.088 LSB |
-| full_scale | transfer | 3 % | 0.42 % | 0.32 % | 0.35 % |
+| inl | transfer | 1 LSB | 0.092 LSB | 0.066 LSB | 0.087 LSB |
+| full_scale | transfer | 3 % | 0.41 % | 0.32 % | 0.57 % |
 | dnl_mismatch (30 samples) | transfer | 0.5 LSB | 0.239 LSB | | |
 | zero_sigma (30 samples) | transfer | 0.5 LSB | 0.227 LSB | | |
-| inl_low_scale (stretch, 100 nA, 125 C) | transfer | 1 LSB | 0.112 LSB | | |
+| inl_low_scale (stretch, 100 nA, 125 C) | transfer | 1 LSB | 0.114 LSB | | |
 | wakeup (code 63) | wakeup | 25 us | 20.7 us | 19.9 us | 22.4 us |
 | wakeup_codes (7 codes x 3 OUT levels) | wakeup | 25 us | 21.1 us | 20.1 us | 22.8 us |
 | wakeup_glitch (7 codes x 3 OUT levels) | wakeup | 2 fC | 0 fC | 0 fC | 0 fC |
@@ -73,8 +73,8 @@ SIGNOFF PASS, idac_out SIGNOFF OPEN, idac SIGNOFF PASS. Corners: tt (3.3 V, 27 C
 | vdd_absent_idd (project row) | startup | 50 nA | 10.4 nA | 6.7 nA | 46.2 nA |
 | vdd_absent_out (project row) | startup | 1.6 nA | 0.007 nA | 0.004 nA | 0.012 nA |
 | shifter_worst_pair (project row) | function | 200 ns | 29.4 ns | 29.2 ns | 32.5 ns |
-| model_full_scale | model | 1 % | 0.014 % | 0.011 % | 0.008 % |
-| model_fs_error (project row) | model | 3 % | 0.25 % | 0.17 % | 0.33 % |
+| model_full_scale | model | 1 % | 0.015 % | 0.002 % | 0.009 % |
+| model_fs_error (project row) | model | 3 % | 0.25 % | 0.18 % | 0.33 % |
 | logic_bench, logic_reset | logic | 0 | 0, 0 | | |
 | flow_setup, flow_hold, flow_route | flow | at least 0 ns, at least 0 ns, 0 | 599.6 ns, 0.122 ns, 0 | | |
 | core_error (idac_core alone) | core_transfer | 0.25 LSB | 0.009 LSB | 0.008 LSB | 0.16 LSB |
@@ -132,7 +132,7 @@ block stays transistors: ngspice 45 loses the timestep on the kit's flip-flops a
 step. The macro netlist idac_top keeps the sequencer synthesised to the kit's cells.
 idac_core and idac_out are simulated from their extracted layouts in every testbench. The
 n-well junctions of the loop devices, which neither the device model nor the extraction holds,
-are added in the testbenches from the kit's diode model. `make crossings` runs the shortest
+are added in every testbench of the macro from the kit's diode model. `make crossings` runs the shortest
 testbenches at the crossings of the supply, temperature and passive ranges (doc/crossings.md).
 
 The Verilog-A model (model/idac.va, compiled by OpenVAF) follows the circuit's equations. The

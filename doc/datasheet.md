@@ -51,7 +51,7 @@ transmission gate.
 
 ## Electrical characteristics
 
-The figures come from the clean-clone CI run of commit 4d5a8ca on 2026-12-25, with Iscale and
+The figures come from the clean-clone CI run of commit 217969f on 2026-12-25, with Iscale and
 IREF at 1 uA through 1 MOhm and OUT held through 10 kOhm with 10 pF. idac_core and idac_out are
 simulated from their extracted layouts (capacitance only), the other analog blocks from their
 schematics, and the sequencer as its RTL. Corners: tt (3.3 V, 27 C, VDD 1.2 V), slow (ss, 2.2 V,
@@ -60,11 +60,12 @@ fixed-seed samples at tt.
 
 | parameter | condition | tt | slow | fast | limit |
 |---|---|---|---|---|---|
-| INL | every code, OUT at 0.5 V, VDDA/2 and VDDA - 0.6 V | 0.092 LSB | 0.066 LSB | 0.088 LSB | 1 LSB |
-| INL | Iscale 100 nA, 125 C | 0.112 LSB | | | 1 LSB (stretch) |
+| INL | every code, OUT at 0.5 V, VDDA/2 and VDDA - 0.6 V | 0.092 LSB | 0.066 LSB | 0.087 LSB | 1 LSB |
+| INL | Iscale 100 nA, 125 C | 0.114 LSB | | | 1 LSB (stretch) |
 | DNL | worst of 30 mismatch samples | 0.239 LSB | | | 0.5 LSB |
 | zero error sigma | 30 mismatch samples, OUT at VDDA/2 | 0.227 LSB | | | 0.5 LSB |
-| full-scale error | against ISCALE | 0.42 % | 0.32 % | 0.35 % | 3 % |
+| full-scale error | against ISCALE | 0.41 % | 0.32 % | 0.57 % | 3 % |
+| full-scale error | Iscale 100 nA, 125 C | 7.1 % low | | | none (3 % at 1 uA) |
 | settled code error | codes stepped through the pins after wake-up | 0.024 LSB | 0.033 LSB | 0.021 LSB | 1 LSB |
 | supply current | active, worst of codes 0 and 63 | 9.8 uA | | | 15 uA |
 | supply current | power-down | | | 45.8 nA | 50 nA |
@@ -73,10 +74,15 @@ fixed-seed samples at tt.
 | loop phase margin | codes 0, 31 and 63 | 82.2 deg | 82.8 deg | 85.3 deg | 60 deg |
 | loop step overshoot | 20 nA into N1, codes 0 and 63 | 0.22 % | 0 % | 2.2 % | 14.5 % |
 
+At Iscale 100 nA and 125 C the n-well junctions of the loop devices leak a few nA, which the
+full scale loses (7.1 % at tt, with 0.114 LSB of INL); the specification's 3 % holds at the
+1 uA scale current of its testbench. doc/model_records.md shows the same from the model at
+0.1, 0.3 and 1 uA.
+
 The Verilog-A model (model/idac.va) takes its parameters from runs of the blocks at each corner.
-Its full scale agrees with the transistors' at codes 0 and 63 within 0.014 % at tt, 0.011 %
-at slow and 0.008 % at fast, and its own full-scale error is 0.33 % at worst (CI run of
-commit 4d5a8ca). doc/model_records.md holds every code at three scale currents and temperatures,
+Its full scale agrees with the transistors' at codes 0 and 63 within 0.015 % at tt, 0.002 %
+at slow and 0.009 % at fast, and its own full-scale error is 0.33 % at worst (CI run of
+commit 217969f). doc/model_records.md holds every code at three scale currents and temperatures,
 from the model.
 
 ## Power-down and wake-up
@@ -98,7 +104,8 @@ leaves as a current inside the glitch band.
 
 A code change after wake-up settles within 0.5 LSB in 7.7 us at tt, 6.9 us at slow and 9.4 us
 at fast for the full-scale steps 0 to 63, 63 to 1 and 1 to 62, with OUT at VDDA/2 (scratch runs
-of the function testbench with OUT written out, on the files of commit 84e7da8). Code 0 comes
+of the function testbench with OUT written out, on the files of commit 84e7da8, before that
+testbench carried the n-well junctions). Code 0 comes
 within 0.5 LSB 21.5, 20.6 and 23.6 us after PD falls in the same runs.
 
 D is not registered. After wake-up it passes straight to the array, so no setup or hold time to
@@ -118,14 +125,14 @@ the macro in power-down.
 ![Loop gain](datasheet_loop.png)
 
 The plots are drawn by `make datasheet` (scripts/plot_datasheet.py) from the data of a signoff run
-of signoff/idac.toml. The ones here come from the CI run of commit 4d5a8ca.
+of signoff/idac.toml. The ones here come from the CI run of commit 217969f.
 
 ## Sequencer
 
 The sequencer passes its self-checking Icarus testbench and reset test with no failure and no
 unknown output. The stock OpenROAD flow of the kit places and routes it at 1 MHz with a 5% derate
 with 599.6 ns of setup slack, 0.122 ns of hold slack and 0 routing
-violations (CI run of commit 4d5a8ca, flow/README.md).
+violations (CI run of commit 217969f, flow/README.md).
 
 ## Layout
 

@@ -42,7 +42,7 @@ bench `flow` runs it once, because no ngspice corner bears on it.
 
 ## Results
 
-The figures come from the bench `flow` in the clean-clone CI run of commit 4d5a8ca, and an
+The figures come from the bench `flow` in the clean-clone CI run of commit 217969f, and an
 earlier `signoff sim` of the same script gave the same three.
 
 | Figure | Value |
