@@ -240,15 +240,13 @@ print i4_63 i6_63 i2_63 i5_63 isrc_63 i4_0 i6_0 i2_0 i5_0 isrc_0
 
 # Inner points of the core sweeps, for the loop fit: the midscale pair, then a quarter, a half and
 # three quarters of the way to each end code (points 16, 32 and 48 of each half-unit sweep)
-INNER_POINTS = "".join(
-    f"let {kind}_{name} = {plot}.{meter}#branch[{index}]\n"
-    for name, plot, index in [("mid", "dc1", 0)] + [(f"{side}{index}", plot, index)
-                                                   for side, plot in (("p", "dc1"), ("m", "dc2"))
-                                                   for index in (16, 32, 48)]
-    for kind, meter in (("i4", "vm4"), ("i6", "vm6"), ("i2", "vm2"), ("i5", "vm5"))
-) + "print " + " ".join(f"{kind}_{name}" for name in ["mid"] + [f"{side}{index}" for side in "pm" for index in (16, 32, 48)]
-                        for kind in ("i4", "i6", "i2", "i5")) + "\n"
-LOOP_POINTS = ["0", "63", "mid"] + [f"{side}{index}" for side in "pm" for index in (16, 32, 48)]
+INNER = [("mid", "dc1", 0), ("p16", "dc1", 16), ("p32", "dc1", 32), ("p48", "dc1", 48),
+         ("m16", "dc2", 16), ("m32", "dc2", 32), ("m48", "dc2", 48)]
+METERS = (("i4", "vm4"), ("i6", "vm6"), ("i2", "vm2"), ("i5", "vm5"))
+INNER_POINTS = "".join(f"let {kind}_{name} = {plot}.{meter}#branch[{index}]\n"
+                       for name, plot, index in INNER for kind, meter in METERS) \
+    + "print " + " ".join(f"{kind}_{name}" for name, _, _ in INNER for kind, _ in METERS) + "\n"
+LOOP_POINTS = ["0", "63"] + [name for name, _, _ in INNER]
 
 
 # OUTPUT STAGE
@@ -417,8 +415,7 @@ def characterise(folder, header, netlist, iscale=1e-6):
     need(blocks, ["isrc_out", "iscale_in"] + [f"{kind}_{state}" for kind in ("i2", "i5", "iref") for state in states], "blocks")
 
     loop = run_deck("core", core(header, netlist, iscale, full), folder)
-    need(loop, [f"{kind}_{code}" for kind in ("i4", "i6", "i2", "i5", "isrc") for code in (0, 63)], "core")
-    need(loop, [f"{kind}_{name}" for kind in ("i4", "i6", "i2", "i5") for name in LOOP_POINTS], "core")
+    need(loop, ["isrc_0", "isrc_63"] + [f"{kind}_{name}" for kind, _ in METERS for name in LOOP_POINTS], "core")
 
     stage = run_deck("output", output(header, netlist, iscale, loop), folder)
     need(stage, [f"out_{code}_{name}" for code in (0, 63) for name in ("low", "mid", "high")], "output")

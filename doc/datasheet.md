@@ -136,6 +136,9 @@ violations (CI run of commit 217969f, flow/README.md).
 
 ## Layout
 
+Sizes as the layout scripts print them and areas as signoff reports them, in the CI run of
+commit 217969f.
+
 | block | size | area |
 |---|---|---|
 | idac_core | 472.0 x 98.8 um | 47789 um2 |
