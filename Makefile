@@ -7,7 +7,7 @@ PYTHON_EXE ?= python3
 LAYOUTS = build/gds/idac_core.gds build/gds/idac_out.gds
 MODEL = build/idac.osdi
 
-.PHONY: all test pytest rules signoff array crossings pictures model_records datasheet clean
+.PHONY: all test pytest rules signoff array wells crossings pictures model_records datasheet clean
 
 all: $(SEQ_NETLIST) $(COSIM) $(LAYOUTS) $(MODEL)
 
@@ -32,8 +32,12 @@ build/gds/%.gds: scripts/layout_%.py scripts/layout_kit.py
 array:
 	$(PYTHON) scripts/gen_array.py netlist/idac_array.spice
 
-pytest:
+pytest: $(LAYOUTS)
 	$(PYTHON) -m pytest -q tests
+
+# N-well junctions of the drawn blocks for the testbenches, committed
+wells: $(LAYOUTS)
+	$(PYTHON_EXE) scripts/well_junctions.py
 
 # Layout pictures for the documents, committed
 pictures: $(LAYOUTS)
@@ -54,7 +58,7 @@ test: pytest rules signoff
 # Each block's shortest bench at the crossings of the ranges, four runs at a time; the logs go to
 # build/crossings and the results to doc/crossings.md by hand.
 CROSSING_CORNERS = slow_cold_high fast_hot_low slow_passives_fast fast_passives_slow
-CROSSING_BENCHES = transfer stability function
+CROSSING_BENCHES = transfer stability function wakeup startup idd
 crossings: all
 	@mkdir -p build/crossings
 	for bench in $(CROSSING_BENCHES); do for corner in $(CROSSING_CORNERS); do \
@@ -68,7 +72,7 @@ datasheet:
 
 # Every code on the model at three scale currents and temperatures, each fitted from the blocks;
 # too long for CI, so the results are committed in doc/model_records.md
-model_records: $(MODEL)
+model_records: $(MODEL) $(LAYOUTS)
 	$(SIGNOFF) sim signoff/idac.toml model --corner tt --out build/model_records
 	SPICE_USERINIT_DIR=$(CURDIR)/build/model_records/spice $(PYTHON) model/records.py build/model_records/spec/model/tt doc/model_records.md
 

@@ -1,6 +1,6 @@
 meanzero_idac core_transfer, idac_core alone fed by ideal currents at codes 0, 31.5 and 63
 .include ../netlist/idac_core.spice
-.param unit=15.9n isrc=1.143u
+.param unit=15.9n isrc=1.571u
 
 * SUPPLY AND CONTROLS
 Vdda vdda 0 {vdd}
@@ -9,10 +9,10 @@ Vpdb pdb_a 0 {vdd}
 
 * INPUT CURRENTS
 * The array sources I2 and I5 into the sink mirrors' inputs. Vcode moves units from I5 to I2,
-* 1 V a unit, so I2 = (36 + V(code)) units and I5 = (36 - V(code)) units.
+* 1 V a unit, so I2 = (49.5 + V(code)) units and I5 = (49.5 - V(code)) units.
 Vcode code 0 0
-Ii2 vdda i2a {36*unit}
-Ii5 vdda i5a {36*unit}
+Ii2 vdda i2a {49.5*unit}
+Ii5 vdda i5a {49.5*unit}
 Gi2 vdda i2a code 0 {unit}
 Gi5 i5a vdda code 0 {unit}
 Iisrc vdda isrc {isrc}
@@ -54,12 +54,12 @@ let sum_63 = dc1.vo4#branch[last] + dc1.vo6#branch[last]
 let sum_0 = dc2.vo4#branch[last] + dc2.vo6#branch[last]
 
 * ERROR AGAINST THE IDEAL LOOP
-* I4 - I6 = ISRC (I2 - I5) / (I2 + I5), and one LSB is 2 Iscale / 63 with ISRC = (8/7) Iscale
-let isrc = 1.143e-6
-let lsb = 2*(7/8)*isrc/63
-let error_0 = abs(diff_0 + isrc*63/72)/lsb
+* I4 - I6 = ISRC (I2 - I5) / (I2 + I5), and one LSB is 2 Iscale / 63 with ISRC = (11/7) Iscale
+let isrc = 1.571e-6
+let lsb = 2*(7/11)*isrc/63
+let error_0 = abs(diff_0 + isrc*63/99)/lsb
 let error_mid = abs(diff_mid)/lsb
-let error_63 = abs(diff_63 - isrc*63/72)/lsb
+let error_63 = abs(diff_63 - isrc*63/99)/lsb
 let sum_0_ua = 1e6*sum_0
 let sum_63_ua = 1e6*sum_63
 print error_0 error_mid error_63 sum_0_ua sum_63_ua

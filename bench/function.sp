@@ -2,7 +2,7 @@ meanzero_idac function, wake-up then a code walk through the logic pins
 .include idac_top_cosim.spice
 .include ../netlist/idac_analog.spice
 .include ../netlist/idac_converter.spice
-.include loop_wells.spice
+.include drawn_wells.spice
 .param vdd=3.3 vdd_logic=1.2 iscale=1u
 
 .option abstol=1e-10 vntol=1e-5 method=gear rshunt=1e12
@@ -70,8 +70,9 @@ Cout out 0 10p
 
 XDUT vdda 0 vdd 0 iref iscale d5 d4 d3 d2 d1 d0 pd clk out idac_top_cosim
 
-* N-WELL JUNCTIONS OF THE LOOP DEVICES
-XWELLS xdut.xanalog.xconv.xcore.t xdut.xanalog.xconv.n1 xdut.xanalog.xconv.isrc 0 loop_wells
+* N-WELL JUNCTIONS OF THE DRAWN BLOCKS
+XCORE_WELLS xdut.xanalog.xconv.xcore.t xdut.xanalog.xconv.n1 xdut.xanalog.xconv.isrc vdda xdut.xanalog.xconv.xcore.sx 0 idac_core_wells
+XOUT_WELLS vdda 0 idac_out_wells
 
 * SHIFTER AT ITS WORST SUPPLY PAIR
 * VDDA 3.6 V against VDD 1.08 V, whatever the corner, so the input has the least drive

@@ -1,5 +1,6 @@
 meanzero_idac idd, VDDA current active at codes 0 and 63 and in power-down
-.include loop_wells.spice
+.include drawn_wells.spice
+.include schematic_wells.spice
 .include ../netlist/idac_analog.spice
 .include ../netlist/idac_converter.spice
 .param vdd=3.3 vdd_logic=1.2 iscale=1u
@@ -26,12 +27,15 @@ Rscale scalesrc scalepin 1meg
 Vmscale scalepin iscale 0
 
 * CONTROLS
-* Bias on from 2 us, code 0 until 30 us, code 63 until 60 us, then power-down.
+* Bias on from 2 us, code 0 until 30 us, code 63 until 60 us, then power-down at code 31.
 Vbias biass 0 pwl(0 0 2u 0 2.002u {vdd_logic} 60u {vdd_logic} 60.002u 0)
 Rbias biass bias_en 1k
 Vclamp clamps 0 pwl(0 {vdd_logic} 12u {vdd_logic} 12.002u 0 60u 0 60.002u {vdd_logic})
 Rclamp clamps clamp 1k
-Vcode codes 0 pwl(0 0 30u 0 30.002u {vdd_logic} 60u {vdd_logic} 60.002u 0)
+* In power-down the sequencer presents code 31, so the top bit falls and the others rise.
+Vcode5 codes5 0 pwl(0 0 30u 0 30.002u {vdd_logic} 60u {vdd_logic} 60.002u 0)
+Rcode5 codes5 code5 1k
+Vcode codes 0 pwl(0 0 30u 0 30.002u {vdd_logic})
 Rcode codes code 1k
 
 * OUTPUT
@@ -39,10 +43,16 @@ Vout outsrc 0 {vdd/2}
 Rout outsrc out 10k
 Cout out 0 10p
 
-XDUT vdda 0 vdd 0 iref iscale code code code code code code bias_en clamp out idac_analog
+XDUT vdda 0 vdd 0 iref iscale code5 code code code code code bias_en clamp out idac_analog
 
-* N-WELL JUNCTIONS OF THE LOOP DEVICES
-XWELLS xdut.xconv.xcore.t xdut.xconv.n1 xdut.xconv.isrc 0 loop_wells
+* N-WELL JUNCTIONS
+* Every well that sits on VDDA or is pulled there in power-down, drawn or estimated
+XCORE_WELLS xdut.xconv.xcore.t xdut.xconv.n1 xdut.xconv.isrc vdda xdut.xconv.xcore.sx 0 idac_core_wells
+XOUT_WELLS vdda 0 idac_out_wells
+XARRAY_WELLS vdda xdut.xconv.xarray.va 0 idac_array_wells
+XSCALE_WELLS vdda 0 idac_scalemirror_wells
+XREF_WELLS vdda 0 idac_refmirror_wells
+XSHIFTER_WELLS vdda 0 idac_lshv_wells
 
 .control
 set num_threads=1

@@ -4,13 +4,15 @@ meanzero_idac output stage alone, glitch charge at clamp release
 .param vdd=3.3 code=63 outlevel=2
 
 * TIMING
-.param tpd=2u trel=12u tstop=32u tsettle=0.8u
+.param tpd=2u trel=12u tcode=13u tstop=32u tsettle=0.8u
 
 * CORE CURRENTS
-* Code 31 while clamped, then the code's I4 = ISRC (D + 4.5)/72 and I6 = ISRC (67.5 - D)/72.
-.param isrc={8u/7}
-.param i4hold={isrc*35.5/72} i6hold={isrc*36.5/72}
-.param i4final={isrc*(code + 4.5)/72} i6final={isrc*(67.5 - code)/72}
+* The midscale code on D's side of zero (31, or 32 for D of 32 and above) until a clock after the
+* clamp release, then the code's I4 = ISRC (D + 18)/99 and I6 = ISRC (81 - D)/99.
+.param isrc={11u/7}
+.param hold={code > 31.5 ? 32 : 31}
+.param i4hold={isrc*(hold + 18)/99} i6hold={isrc*(81 - hold)/99}
+.param i4final={isrc*(code + 18)/99} i6final={isrc*(81 - code)/99}
 
 * OUT HOLD LEVEL
 * outlevel 0, 1 and 2 hold OUT at 0.5 V, VDDA/2 and VDDA - 0.6 V.
@@ -37,11 +39,12 @@ Vclampb clampb 0 pwl(0 0 {trel} 0 {trel + 2n} {vdd})
 
 * CORE CURRENTS INTO THE GATE LINES
 * The core's M4 and M6 drains feed the stage's NMOS diodes. Each current settles at the hold
-* value after PD falls and moves to its final value from the clamp release, as the core does.
+* value after PD falls and moves to its final value a clock after the clamp release, as the
+* sequencer applies the code.
 I4hold vdda o4 exp(0 {i4hold} {tpd} 0.5u 1 1)
 I6hold vdda o6 exp(0 {i6hold} {tpd} 0.5u 1 1)
-I4step vdda o4 exp(0 {i4final - i4hold} {trel} {tsettle} 1 1)
-I6step vdda o6 exp(0 {i6final - i6hold} {trel} {tsettle} 1 1)
+I4step vdda o4 exp(0 {i4final - i4hold} {tcode} {tsettle} 1 1)
+I6step vdda o6 exp(0 {i6final - i6hold} {tcode} {tsettle} 1 1)
 
 * OUTPUT
 * Vpin measures the pin current, positive when sourced.

@@ -1,8 +1,9 @@
 meanzero_idac stability, translinear loop opened at MT's gate at codes 0, 31 and 63, and a step into N1
-.include loop_wells.spice
+.include drawn_wells.spice
 .param vdd=3.3 vdd_logic=1.2 iscale=1u code=0
 
 .option rshunt=1e12
+
 * The n-well diodes of the loop devices carry far below 1e-20 S at -40 C and gmin stepping failed
 * on them; 1 TOhm from every node to ground (under 4 pA a node at 3.6 V) gives the operating
 * point in its own analysis.
@@ -45,7 +46,7 @@ Cout out 0 10p
 * DUT, THE BLOCKS OF idac_converter WITH THE LOOP OPENED AT NFB
 XREF vdda 0 iref vbp vbpc vbpco vbnc pd_a pdb_a idac_refmirror
 XSCALE vdda 0 iscale isrc vbnc pd_a pdb_a idac_scalemirror
-XARRAY vdda vbp vbpc c5 c4 c3 c2 c1 c0 cb5 cb4 cb3 cb2 cb1 cb0 i2a i5a idac_array
+XARRAY vdda 0 vbp vbpc c5 c4 c3 c2 c1 c0 cb5 cb4 cb3 cb2 cb1 cb0 i2a i5a pd_a idac_array
 XCORE vdda 0 i2a i5a isrc o4 o6 vbp vbnc pd_a pdb_a n1 nfb idac_core
 XOUT vdda 0 o4 o6 out vbnc vbpco clampb_a pd_a pdb_a idac_out
 Cw1 vbp vdda 150f
@@ -56,8 +57,9 @@ Cw5 i2a 0 80f
 Cw6 i5a 0 80f
 Cw7 isrc 0 50f
 
-* N-WELL JUNCTIONS OF THE LOOP DEVICES
-XWELLS xcore.t n1 isrc 0 loop_wells
+* N-WELL JUNCTIONS OF THE DRAWN BLOCKS
+XCORE_WELLS xcore.t n1 isrc vdda xcore.sx 0 idac_core_wells
+XOUT_WELLS vdda 0 idac_out_wells
 
 * CURRENT STEP INTO N1
 * 20 nA, under 2% of the current through M3, so the loop stays linear.

@@ -1,5 +1,6 @@
 meanzero_idac startup, VDDA ramps up with PD high, both loop start states and VDD absent
-.include loop_wells.spice
+.include drawn_wells.spice
+.include schematic_wells.spice
 .include idac_top_cosim.spice
 .include ../netlist/idac_analog.spice
 .include ../netlist/idac_converter.spice
@@ -11,15 +12,17 @@ meanzero_idac startup, VDDA ramps up with PD high, both loop start states and VD
 * stepping fails on the n-well diodes; 1 TOhm from every node to ground (under 4 pA a node at
 * 3.6 V) gives the operating point in its own analysis.
 
-* VDDA starts at 0.1 V, where every device is still off. At exactly 0 V every node floats on
-* junctions far below 1e-20 S, and the operating point failed at tt even with rshunt.
+* VDDA starts at 0.1 V, and falls back to 0.1 V between the two starts, where every device is
+* still off. At exactly 0 V every node floats on junctions far below 1e-20 S, and the operating
+* point failed at tt even with rshunt. A fall within 1 us stopped with 'timestep too small' at the
+* array's switched supply VA, whose well floats once both of its switches are off.
 
 * The two start states run one after the other in one transient, because the sequencer's
-* co-simulation does not survive a reset. VDDA ramps over 10 us, PD is released as it passes
-* 90%, and 40 us later VDDA falls with PD high and ramps again with the loop forced low.
+* co-simulation does not survive a reset. VDDA ramps over 10 us and PD is released as it passes
+* 90%. At 43 us VDDA falls over 5 us with PD high and ramps again with the loop forced low.
 
 * SUPPLIES
-Vdda vdda 0 pwl(0 0.1 0.1u 0.1 10.1u {vdd} 43u {vdd} 44u 0 45.1u 0 55.1u {vdd})
+Vdda vdda 0 pwl(0 0.1 0.1u 0.1 10.1u {vdd} 43u {vdd} 48u 0.1 49.1u 0.1 59.1u {vdd})
 Vdd vdd 0 {vdd_logic}
 
 * REFERENCE AND SCALE CURRENTS
@@ -33,9 +36,12 @@ Rscale scalesrc scalepin 1meg
 Vmscale scalepin iscale 0
 
 * CLOCK, POWER-DOWN AND CODE 63
-Vclk clks 0 pulse(0 {vdd_logic} 0.5u 2n 2n 498n 1u)
+* The clock runs from before each release of PD until 5 us after its wake-up, in two bursts of
+* one source each, since CLK is needed only for wake-up and each edge costs some 55 time steps.
+Vclk clks clkb pulse(0 {vdd_logic} 0.5u 2n 2n 498n 1u 27)
+Vclk2 clkb 0 pulse(0 {vdd_logic} 57.5u 2n 2n 498n 1u 21)
 Rclk clks clk 1k
-Vpd pds 0 pwl(0 {vdd_logic} 9.1u {vdd_logic} 9.102u 0 42u 0 42.002u {vdd_logic} 54.1u {vdd_logic} 54.102u 0)
+Vpd pds 0 pwl(0 {vdd_logic} 9.1u {vdd_logic} 9.102u 0 42u 0 42.002u {vdd_logic} 58.1u {vdd_logic} 58.102u 0)
 Rpd pds pd 1k
 Vcode codes 0 {vdd_logic}
 Rcode codes code 1k
@@ -65,22 +71,37 @@ Sforce xdut.xanalog.xconv.xcore.n1 0 force_on 0 force_switch
 * shifters alone must put it in power-down. A sequencer without its supply drives 0 V.
 Vdda_absent vdda_absent 0 pwl(0 0.1 0.1u 0.1 10.1u {vdd})
 Vdd_absent vdd_absent 0 0
-Iref_absent 0 iref_absent 1u
-Iscale_absent 0 iscale_absent {iscale}
+Iref_absent 0 refsrc_absent 1u
+Cref_absent refsrc_absent 0 1p
+Rref_absent refsrc_absent iref_absent 1meg
+Iscale_absent 0 scalesrc_absent {iscale}
+Cscale_absent scalesrc_absent 0 1p
+Rscale_absent scalesrc_absent iscale_absent 1meg
 Vout_absent outsrc_absent 0 {vdd/2}
 Rout_absent outsrc_absent out_absent 10k
 Cout_absent out_absent 0 10p
 XABSENT vdda_absent 0 vdd_absent 0 iref_absent iscale_absent vdd_absent vdd_absent vdd_absent
 + vdd_absent vdd_absent vdd_absent vdd_absent vdd_absent out_absent idac_analog
 
-* N-WELL JUNCTIONS OF THE LOOP DEVICES
-XWELLS xdut.xanalog.xconv.xcore.t xdut.xanalog.xconv.n1 xdut.xanalog.xconv.isrc 0 loop_wells
-XWELLS_ABSENT xabsent.xconv.xcore.t xabsent.xconv.n1 xabsent.xconv.isrc 0 loop_wells
+* N-WELL JUNCTIONS
+* Every well that sits on VDDA or is pulled there in power-down, drawn or estimated
+XCORE_WELLS xdut.xanalog.xconv.xcore.t xdut.xanalog.xconv.n1 xdut.xanalog.xconv.isrc vdda xdut.xanalog.xconv.xcore.sx 0 idac_core_wells
+XOUT_WELLS vdda 0 idac_out_wells
+XARRAY_WELLS vdda xdut.xanalog.xconv.xarray.va 0 idac_array_wells
+XSCALE_WELLS vdda 0 idac_scalemirror_wells
+XREF_WELLS vdda 0 idac_refmirror_wells
+XSHIFTER_WELLS vdda 0 idac_lshv_wells
+XCORE_WELLS_ABSENT xabsent.xconv.xcore.t xabsent.xconv.n1 xabsent.xconv.isrc vdda_absent xabsent.xconv.xcore.sx 0 idac_core_wells
+XOUT_WELLS_ABSENT vdda_absent 0 idac_out_wells
+XARRAY_WELLS_ABSENT vdda_absent xabsent.xconv.xarray.va 0 idac_array_wells
+XSCALE_WELLS_ABSENT vdda_absent 0 idac_scalemirror_wells
+XREF_WELLS_ABSENT vdda_absent 0 idac_refmirror_wells
+XSHIFTER_WELLS_ABSENT vdda_absent 0 idac_lshv_wells
 
 .control
 set num_threads=1
 save i(vout) i(vmscale) i(vout_absent) i(vdda_absent) v(xabsent.pdb_a) v(xabsent.xconv.xout.rel_a)
-tran 0.2u 94u 0 20n
+tran 0.2u 98u 0 20n
 
 * LOOP START STATES
 * Settling is timed from each release of PD, against the value that OUT holds at its end.
@@ -88,15 +109,15 @@ let settle_us = 0
 let off_worst_lsb = 0
 let bad_time = 0
 meas tran final_a avg i(vout) from=38u to=40u
-meas tran final_b avg i(vout) from=92u to=94u
+meas tran final_b avg i(vout) from=96u to=98u
 meas tran scale avg i(vmscale) from=38u to=40u
 let lsb = 2*scale/63
 let first = (time lt 42u)
-let second = (time gt 54.1u)
+let second = (time gt 58.1u)
 let bad_a = first*(abs(i(vout) - final_a) gt 0.5*lsb)
 let bad_b = second*(abs(i(vout) - final_b) gt 0.5*lsb)
 let settle_a = vecmax(time*bad_a) - 9.1u
-let settle_b = vecmax(time*bad_b) - 54.1u
+let settle_b = vecmax(time*bad_b) - 58.1u
 if settle_a < 0
   let settle_a = 0
 end

@@ -1,6 +1,6 @@
 meanzero_idac transfer, DC over every code at three OUT voltages, one sweep from the clamped state
 .include ../netlist/idac_converter.spice
-.include loop_wells.spice
+.include drawn_wells.spice
 .param vdd=3.3 vdd_logic=1.2 iscale=1u
 
 * SUPPLIES
@@ -71,9 +71,10 @@ Cout out 0 10p
 
 XDUT vdda 0 iref iscale c5 c4 c3 c2 c1 c0 cb5 cb4 cb3 cb2 cb1 cb0 pd_a pdb_a clampb_a out idac_converter
 
-* N-WELL JUNCTIONS OF THE LOOP DEVICES
+* N-WELL JUNCTIONS OF THE DRAWN BLOCKS
 * Their leakage at 125 C is a few percent of a 100 nA scale current.
-XWELLS xdut.xcore.t xdut.n1 xdut.isrc 0 loop_wells
+XCORE_WELLS xdut.xcore.t xdut.n1 xdut.isrc vdda xdut.xcore.sx 0 idac_core_wells
+XOUT_WELLS vdda 0 idac_out_wells
 
 .control
 set num_threads=1

@@ -1,9 +1,9 @@
 meanzero_idac wakeup, OUT after power-down is released, one code and OUT level a run
-.include loop_wells.spice
+.include drawn_wells.spice
 .include idac_top_cosim.spice
 .include ../netlist/idac_analog.spice
 .include ../netlist/idac_converter.spice
-.param vdd=3.3 vdd_logic=1.2 iscale=1u code=63 outlevel=1
+.param vdd=3.3 vdd_logic=1.2 iscale=1u code=63 outlevel=1 clk_mhz=1 pd_phase=0.5
 .param vout={(outlevel == 0)*0.5 + (outlevel == 1)*vdd/2 + (outlevel == 2)*(vdd - 0.6)}
 
 .option abstol=1e-10 vntol=1e-5 method=gear rshunt=1e12
@@ -27,9 +27,17 @@ Rscale scalesrc scalepin 1meg
 Vmscale scalepin iscale 0
 
 * CLOCK AND POWER-DOWN
-Vclk clks 0 pulse(0 {vdd_logic} 0.5u 2n 2n 498n 1u)
+* PD falls at 3 us, pd_phase of a clock period before a rising edge: 0.98 makes the synchroniser
+* wait a whole period for its first edge, and 0.02 gives the bias the least time before release.
+* The clock runs from the first edge after PD falls to the one after the edge that applies D (the
+* 12th), since CLK is needed only for wake-up. Each edge costs some 55 time steps, and nothing
+* analog loads the clock here but its pin.
+.param tpd=3u tclk={1u/clk_mhz}
+.param phase={pd_phase}
+.param tedge={tpd + phase*tclk}
+Vclk clks 0 pulse(0 {vdd_logic} {tedge} 2n 2n {tclk/2 - 2n} {tclk} 13)
 Rclk clks clk 1k
-Vpd pds 0 pwl(0 {vdd_logic} 3u {vdd_logic} 3.002u 0)
+Vpd pds 0 pwl(0 {vdd_logic} {tpd} {vdd_logic} {tpd + 2n} 0)
 Rpd pds pd 1k
 
 * CODE
@@ -61,39 +69,42 @@ Cpin_d0 d0 0 0.2p
 Vcodeval codeval 0 {code}
 
 * OUTPUT
+* Vpin measures the current at the pin, ahead of the hold's 100 ns filter, positive when sourced.
 Vout outsrc 0 {vout}
 Rout outsrc out 10k
 Cout out 0 10p
+Vpin pin out 0
 
-XDUT vdda 0 vdd 0 iref iscale d5 d4 d3 d2 d1 d0 pd clk out idac_top_cosim
+XDUT vdda 0 vdd 0 iref iscale d5 d4 d3 d2 d1 d0 pd clk pin idac_top_cosim
 
-* N-WELL JUNCTIONS OF THE LOOP DEVICES
-XWELLS xdut.xanalog.xconv.xcore.t xdut.xanalog.xconv.n1 xdut.xanalog.xconv.isrc 0 loop_wells
+* N-WELL JUNCTIONS OF THE DRAWN BLOCKS
+XCORE_WELLS xdut.xanalog.xconv.xcore.t xdut.xanalog.xconv.n1 xdut.xanalog.xconv.isrc vdda xdut.xanalog.xconv.xcore.sx 0 idac_core_wells
+XOUT_WELLS vdda 0 idac_out_wells
 
 .control
 set num_threads=1
-save i(vout) i(vmscale) v(codeval)
-tran 0.2u 40u 0 20n
-wrdata wakeup.dat i(vout)
+save i(vpin) i(vmscale) v(codeval) v(pin) v(xdut.clamp) v(xdut.xanalog.xconv.xout.sum)
+tran 0.2u 30u 0 40n
+wrdata wakeup.dat i(vpin)
 
 * The final value is checked against the ideal transfer, so a loop that never started
 * can't pass by settling to its own wrong value.
 let d = v(codeval)[0]
-meas tran final avg i(vout) from=38u to=40u
-meas tran scale avg i(vmscale) from=38u to=40u
+meas tran final avg i(vpin) from=28u to=30u
+meas tran scale avg i(vmscale) from=28u to=30u
 let lsb = 2*scale/63
 let ideal = scale*(2*d - 63)/63
 let off_lsb = abs(final - ideal)/lsb
 
-* SETTLING FROM THE RELEASE OF PD
-let bad = abs(i(vout) - final) gt 0.5*lsb
+* SETTLING FROM PD FALLING
+let bad = abs(i(vpin) - final) gt 0.5*lsb
 let settle = vecmax(time*bad) - 3u
 if settle < 0
   let settle = 0
 end
 
 * GLITCH
-* Charge outside the band from 0 to the final value, widened by 0.5 LSB on each side
+* Charge at the pin outside the band from 0 to the final value, widened by 0.5 LSB on each side
 let high = 0.5*lsb
 if final > 0
   let high = final + 0.5*lsb
@@ -102,17 +113,26 @@ let low = -0.5*lsb
 if final < 0
   let low = final - 0.5*lsb
 end
-let above = (i(vout) - high)*(i(vout) gt high)
-let below = (low - i(vout))*(i(vout) lt low)
+let above = (i(vpin) - high)*(i(vpin) gt high)
+let below = (low - i(vpin))*(i(vpin) lt low)
 let outside = above + below
-meas tran charge integ outside from=3u to=40u
+meas tran charge integ outside from=3u to=30u
 let glitch_fc = charge*1e15
 let glitch_lsb = vecmax(outside)/lsb
+
+* SUM AGAINST OUT AT THE RELEASE
+meas tran release when v(xdut.clamp)=0.5 fall=1
+meas tran sum_at_release find v(xdut.xanalog.xconv.xout.sum) at=release
+meas tran out_at_release find v(pin) at=release
+let sum_out_mv = (sum_at_release - out_at_release)*1e3
+let release_us = release*1e6
+let points_per_us = length(time)/30
 
 * A final value more than 1 LSB plus the 3% full-scale allowance from the ideal voids the figures.
 let void = off_lsb gt 1.95
 let settle_us = settle*1e6 + 1000*void
 let glitch_fc = glitch_fc + 1000*void
 print settle_us glitch_fc glitch_lsb off_lsb
+print release_us sum_out_mv points_per_us
 .endc
 .end

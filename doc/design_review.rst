@@ -23,9 +23,10 @@ Plan review
        O6 are held by leakage, and one unit takes 50 to 80 us to pull Q down, so OUT stays
        1 LSB off for the whole dwell.
      - high
-     - 4.5 standing units on each side of the array (72 units, I3 = 72 u) and a 7:8 scale
-       mirror, so Iout is unchanged. The sequencer holds code 31 through the bias phase and
-       applies D at clamp release.
+     - Standing units on each side of the array and a scale mirror that restores the full scale:
+       4.5 units and 7:8 until release 0.3, 18 units and 7:11 (99 units, I3 = 99 u) from release
+       0.4. The sequencer holds the midscale code through the bias phase and applies D after
+       the clamp release (row 26 below).
      - ``wakeup`` (codes 63, 1, 8, 31, 32, 55, 62) and ``function`` (walk through 0, 63, 1, 62
        with 20 us dwell, read settled).
    * - 2
@@ -40,8 +41,8 @@ Plan review
      - Wake-up at code 63. Clamping the output mirror gates to the rails and releasing them
        recharges the O4 line after the clamp, and OUT settles at 30 to 33 us.
      - high
-     - The clamp no longer touches the gate lines. Dump switches carry the two output currents
-       to the rails while clamped.
+     - The clamp no longer touches the gate lines. Dump switches carried the two output currents
+       to the rails while clamped, until the parking followers of R4 replaced them.
      - ``wakeup`` row and the ``glitch_lsb`` figure of the ``wakeup`` testbench.
    * - 4
      - No reset in the sequencer. With VDD ramping and PD low the counter powers up at any value,
@@ -68,14 +69,15 @@ Plan review
      - ff, 3.6 V, 125 C, codes 62 and 63. A one-unit branch leaves M5 with 0.105 V of VSD
        against 4 UT, and the end steps shrink to 0.89 LSB.
      - medium
-     - The standing units of finding 1 keep M2 and M5 at 4.5 units or more.
+     - The standing units of finding 1 keep M2 and M5 at 18 units or more.
      - ``transfer`` at the fast corner (``inl``, DNL figure).
 
 Second review of the plan
 -------------------------
 
 These cases were found by reading the plan and the specification. Each was checked by the
-shortest run that shows it, and each held for the plan.
+shortest run that shows it, and each held for the plan. They are numbered S1 to S5, apart from
+the findings of the other tables.
 
 .. list-table::
    :header-rows: 1
@@ -86,7 +88,7 @@ shortest run that shows it, and each held for the plan.
      - Severity
      - Fix
      - Covered by
-   * - 1
+   * - S1
      - ss, -40 C, VDDA 3.6 V with VDD 1.08 V. In a plain cross-coupled shifter the 1.08 V input
        must overpower a PMOS driven by the whole of VDDA, four times harder than at 2.2 V, and
        no corner pairs the two.
@@ -96,20 +98,20 @@ shortest run that shows it, and each held for the plan.
      - ``function`` runs an extra ``idac_lshv`` at 3.6 V with VDD at 1.08 V at every corner.
        ``error_lsb`` is voided unless both outputs swing fully both ways, and the project's row
        ``shifter_worst_pair`` holds the rise plus fall delay to 200 ns.
-   * - 2
+   * - S2
      - ss, N1 at 0 V as power-down opens. MT is fully on, M1 holds T near 1 V, M3 has no VSG and
        only leakage lifts N1. OUT stays near zero at code 63, which a settling time taken against
        the run's own final value scores as settled. Reproduced at tt and ss in a core testbench.
      - high
-     - A start-up circuit in ``idac_core``: XSN senses N1 against one array unit and, while N1
-       is below about 0.6 V, turns on XSI, which pulls N1 up from VDDA. In normal operation N1
-       rests at 1.32 V at ss, 2.2 V, -40 C and XSI is off. A standing current into N1, tried
-       first, did not start the whole macro at the slow corner. Power-down also holds N3 at VDDA, so
+     - A start-up circuit in ``idac_core``. The first, XSN sensing N1 against one array unit and
+       turning on XSI, is replaced by XSU and XSV (row R1 below), which inject while T is low
+       and N1 is not high. A standing current into N1, tried first, did not start the whole
+       macro at the slow corner. Power-down also holds N3 at VDDA, so
        ISRC can't lift the loop nodes above VDDA before the array currents arrive.
      - ``startup`` holds N1 at VSSA until the power-down switches open, runs both start states,
        and voids ``settle_us`` when the final OUT is off the ideal transfer by more than 1 LSB
        plus the full-scale allowance. ``wakeup`` applies the same check.
-   * - 3
+   * - S3
      - VDDA ramps to 3.3 V with VDD at 0 V. Both inputs of a plain shifter are low, so BIAS_EN
        comes up by chance, and the macro can draw its active current and drive OUT.
      - high
@@ -120,26 +122,27 @@ shortest run that shows it, and each held for the plan.
      - A third run of ``startup`` with VDD and every logic pin at 0 V, and the project's rows
        ``vdd_absent_bias_en``, ``vdd_absent_release``, ``vdd_absent_idd`` and
        ``vdd_absent_out``.
-   * - 4
+   * - S4
      - ``idac_top`` with CODE[1] and CODE[3] crossed. In every code of the walk 0, 63, 1, 62, 31,
        32, 21 bit 1 equals bit 3 and bit 2 equals bit 4, so the walk passes.
      - medium
      - Code 6 ends the walk. With code 21 it gives bits 1 to 4 patterns that no crossing keeps.
      - ``function`` walk 0, 63, 1, 62, 31, 32, 21, 6.
-   * - 5
+   * - S5
      - Whether D is registered after wake-up was not defined. A registered D freezes with a
        stopped clock and can catch 63 or 0 on a 31 to 32 change near a clock edge.
      - medium
      - D passes straight through once the clamp is released, with no setup or hold to CLK.
        The pin table says so.
      - ``function`` stops CLK after 19 cycles, before the walk, and still steps every code.
-       The Icarus testbench of ``idac_seq`` belongs to release 0.3.
+       The ``logic_bench`` row stops the clock after release and moves D at random.
 
 Review of release 0.1 and the plan for releases 0.2 and 0.3
 -----------------------------------------------------------
 
-The first six rows are the repairs asked after the review of release 0.1. Findings 8 to 12 were
-found in the revised plan. A row that is still open names its line in ``signoff/pending``.
+The first six rows, R1 to R6, are the repairs asked after the review of release 0.1. Findings 8
+to 12 were found in the revised plan and continue the numbering of the first table, which ends
+at 7. A row that is still open names its line in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -175,14 +178,16 @@ found in the revised plan. A row that is still open names its line in ``signoff/
      - Glitch of 22.3 LSB at the slow corner and 7.6 to 13.2 LSB from the switch charge.
      - high
      - One summing node and one output switch, starved release edges, SUM parked at OUT while
-       clamped, and a 12-clock bias phase so the loop has settled at release. In the layout, HOLD
+       clamped, and a bias phase long enough for the loop to settle before release (12 clocks
+       until release 0.3, row 26 below from release 0.4). In the layout, HOLD
        runs away from the parking amplifiers' nodes and OUT takes the top track of the channel.
      - Project rows ``wakeup_glitch`` (macro) and ``out_release_glitch`` (output stage alone),
        OUT at 0.5 V, VDDA/2 and VDDA - 0.6 V.
    * - R5
      - The n-well junctions of the loop devices (T, N1, N3) were in no view.
      - medium
-     - ``bench/loop_wells.spice`` hangs the kit's n-well diode on each node, sized per well. A
+     - The kit's n-well diode on each loop well (``bench/loop_wells.spice`` until release 0.3,
+       the wells of the GDS from release 0.4, row 16 below). A
        switch in M1's drain (XPD5) opens M1's leakage path in power-down, which keeps the
        junctions' current within the power-down limit.
      - ``stability``, ``wakeup``, ``startup``, ``idd`` (``idd_powerdown``), ``transfer``,
@@ -207,7 +212,8 @@ found in the revised plan. A row that is still open names its line in ``signoff/
    * - 10
      - The reset test as planned fails a correct sequencer.
      - medium
-     - X on D only while clamped; BIAS_EN and CLAMP checked throughout.
+     - X on D only while clamped. BIAS_EN and CLAMP are checked once PD has been high, CODE
+       while clamped (while D[5] is known, from release 0.4) and CODE = D once applied.
      - ``logic_reset``, from ``bench/logic/idac_seq_reset_tb.sv``.
    * - 11
      - The stability row never sees the drawn core.
@@ -219,3 +225,107 @@ found in the revised plan. A row that is still open names its line in ``signoff/
      - medium
      - V(N1) below 14.5% with no second excursion.
      - ``loop_step_overshoot`` and ``loop_step_ringing``.
+
+Review of release 0.3 and the plan for release 0.4
+--------------------------------------------------
+
+Findings 13 to 22 come from the review of release 0.3, which also ran cases outside the corners.
+Finding 26 comes from the review of the plan for releases 0.4 and 0.5. Findings 23 to 25 and 27
+belong to the quarter range of release 0.5 and are not in this table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 13
+     - ``wakeup`` integrated the glitch in the hold source behind 10 kOhm and 10 pF, which hides
+       up to 1.6 fC. At the pin, release 0.3 gave 1.99 fC at tt, code 63, VDDA/2 and 5.15 fC at
+       code 8, VDDA - 0.6 V, where the testbench printed 0 fC.
+     - medium
+     - A zero-volt source between the OUT pin and the hold carries the current that ``wakeup``
+       integrates, as in ``out_release``. SUM - OUT at the clamp release is printed beside it
+       (``sum_out_mv``) and held to no limit.
+     - ``wakeup_glitch``, ``wakeup_worst_glitch`` and ``wakeup_fast_clock_glitch``, at the pin.
+   * - 14
+     - Fast corner, code 0, VDDA/2, PD falling just after a CLK edge: 24.04 us at 1 MHz and
+       25.58 us at 0.9 MHz against 25 us.
+     - high
+     - Code 0 joins the wake-up set, and the tail and bias phase are cured as in row 26.
+     - ``wakeup_worst`` (codes 0 and 63, three OUT levels, 0.9 MHz, PD 22 ns after an edge,
+       at most 20 us), and code 0 in ``wakeup_codes`` and ``wakeup_glitch``.
+   * - 15
+     - The I6 sink reaches SUM before the source's gate line G4 and pulls SUM to VSSA in the
+       bias phase, and the 50 nA followers had not brought it back by the release. With the
+       shorter bias phase of row 26 this gave up to 11 fC at the fast corner and 33 fC at the
+       slow corner with a 1.1 MHz clock.
+     - medium
+     - BIAS_EN follows PD at once and only the count waits for the synchroniser. 200 nA more
+       follower tail while clamped, switched off at the release. G4 held low, not high, in
+       power-down. D applied a clock after the clamp release, with the held code the midscale
+       code on D's side of zero (31, or 32 for D from 32).
+     - ``wakeup_fast_clock_glitch`` (1.1 MHz, PD 18 ns before an edge, codes 0 and 63, three
+       OUT levels), ``out_release_glitch`` on the stage alone with the new sequence.
+   * - 16
+     - idd and the VDD-absent case counted the junctions of the twelve loop wells only:
+       45.8 nA and 46.2 nA at ff, 125 C against 50 nA.
+     - high
+     - Every n-well on VDDA or pulled there in power-down has the kit's diode in ``idd``,
+       ``startup`` and every macro testbench: from the GDS for the drawn blocks, from written
+       outlines for the others. Drain switches on M4 and M6 (XPD6, XPD7). The array's units and
+       well sit on VA, cut from VDDA and pulled low in power-down.
+     - ``idd_powerdown_target`` and ``vdd_absent_idd_target`` (40 nA with every well), besides
+       the locked ``idd_powerdown`` and the project's ``vdd_absent_idd``.
+   * - 17
+     - The loop wells in the testbenches were 34 x 13 um against 34.14 x 13.84 um drawn, and
+       XSU's well was missing.
+     - low
+     - ``scripts/well_junctions.py`` reads the wells, their nets, areas and perimeters from the
+       GDS and writes ``bench/drawn_wells.spice``.
+     - ``tests/test_drawn_wells.py`` fails when the committed file differs from the GDS, and
+       checks a known well drawn in the test.
+   * - 18
+     - Swapping two bit weights left the model's full-scale agreement at 0.015% while the
+       model was 16 LSB off at codes 31 and 32.
+     - medium
+     - The model testbench compares codes 1, 31, 32 and 62 with the transistors.
+     - ``model_code_error`` (0.1 LSB) at every corner, caught by ``fault_model_code``.
+   * - 19
+     - With VDD absent the model drew 4.04 uA and its output switch was a quarter closed.
+     - medium
+     - A VDD-present term gates the model's bias and switch.
+     - The model testbench prints the model's and the transistors' VDDA current with VDD absent.
+   * - 20
+     - A loop row in the wrong order passed DRC, LVS, the rule script and every testbench.
+     - medium
+     - ``tests/test_layout_centroid.py`` finds each device in the GDS by its nets and checks
+       the loop centroids, c(M2) - c(M4) - c(M5) + c(M6), and the mirror stacks.
+     - The test in ``make test``, and ``fault_layout_order`` in ``signoff/idac_core.toml``.
+   * - 21
+     - The crossings ran transfer, stability and function only.
+     - medium
+     - ``make crossings`` adds ``wakeup`` (worst case and fast-clock glitch at code 0),
+       ``startup`` and ``idd``.
+     - ``doc/crossings.md``.
+   * - 22
+     - Statements that claimed more than was run (this table's row 10, the release 0.3 wording,
+       its numbering, a fit miss in the failure notes, a timing session in the flow notes,
+       ``make model_records`` on a clean clone, the MIM's place in the datasheet, the wording of
+       ``fault_circuit_block``).
+     - low
+     - Each statement now says what was run, or was removed.
+     - The files themselves.
+   * - 26
+     - The wake-up target of 20 us cannot be met by a shorter bias phase alone: the tail after
+       release had a 2.5 us time constant at the nodes that carry the standing units.
+     - high
+     - 18 standing units a side with a 7:11 scale mirror (tail near 1.2 us at the fast corner),
+       lighter IREF and VBP loads (1/10 reference devices, 0.7/14 array units), BIAS_EN from PD,
+       and a count of 9 clocks to the clamp release and 10 to D from the synchroniser's second
+       edge. The start-up injector XSU is doubled to outrun the larger sink current in the loop's
+       low state.
+     - ``wakeup_worst``, ``wakeup_fast_clock_glitch``, ``startup`` (both start states).

@@ -5,7 +5,7 @@ module idac(VDDA, VSSA, VDD, VSS, IREF, ISCALE, CODE5, CODE4, CODE3, CODE2, CODE
     electrical VDDA, VSSA, VDD, VSS, IREF, ISCALE, CODE5, CODE4, CODE3, CODE2, CODE1, CODE0, BIAS_EN, CLAMP, OUT;
 
     // SCALE MIRROR
-    parameter real k_scale = 8.0/7.0 from (0:inf);       // ISRC over ISCALE
+    parameter real k_scale = 11.0/7.0 from (0:inf);      // ISRC over ISCALE
 
     // ARRAY, IN FRACTIONS OF IREF
     parameter real k_bit0 = 1.0/63 from [0:inf);
@@ -14,8 +14,8 @@ module idac(VDDA, VSSA, VDD, VSS, IREF, ISCALE, CODE5, CODE4, CODE3, CODE2, CODE
     parameter real k_bit3 = 8.0/63 from [0:inf);
     parameter real k_bit4 = 16.0/63 from [0:inf);
     parameter real k_bit5 = 32.0/63 from [0:inf);
-    parameter real k_stand2 = 4.5/63 from [0:inf);      // standing current on I2A
-    parameter real k_stand5 = 4.5/63 from [0:inf);      // standing current on I5A
+    parameter real k_stand2 = 18.0/63 from [0:inf);     // standing current on I2A
+    parameter real k_stand5 = 18.0/63 from [0:inf);     // standing current on I5A
 
     // TRANSLINEAR LOOP
     // r = k_loop (I2/I5)^a_loop, I4 + I6 = k_sum ISRC, and each output takes the fraction k_cross of
@@ -30,7 +30,8 @@ module idac(VDDA, VSSA, VDD, VSS, IREF, ISCALE, CODE5, CODE4, CODE3, CODE2, CODE
     parameter real k_source = 1.0 from [0:inf);
     parameter real k_sink = 1.0 from [0:inf);
     parameter real g_out = 0.0;                         // around OUT = VDDA/2
-    parameter real g_off = 1e-15 from [0:inf);          // OUT leakage while open
+    parameter real g_off = 1e-15 from [0:inf);          // OUT leakage to VSSA
+    parameter real g_off_vdda = 0.0 from [0:inf);       // OUT leakage from VDDA
 
     // SUPPLY
     // VDDA current other than what OUT sources is idd_quiet + k_idd I4 while biased and idd_pd in power-down.
@@ -42,15 +43,19 @@ module idac(VDDA, VSSA, VDD, VSS, IREF, ISCALE, CODE5, CODE4, CODE3, CODE2, CODE
     parameter real v_pin = 0.8 from [0:inf);            // IREF and ISCALE level while biased
     parameter real r_pin = 1e3 from (0:inf);
     parameter real v_smooth = 0.02 from (0:inf);        // width of the logic thresholds
+    parameter real v_present = 0.54 from (0:inf);       // VDD-present threshold, half the lowest VDD
+    parameter real v_present_smooth = 0.05 from (0:inf);
 
-    real threshold, enable, clamp, released;
+    real present, threshold, enable, clamp, released;
     real b0, b1, b2, b3, b4, b5;
     real i_ref, i_scale, i_src, i2, i5, ratio, i4, i6, v_mid;
 
     analog begin
         // LOGIC LEVELS
+        // With VDD absent the shifters hold the bias channel in power-down, whatever the inputs read.
+        present = 0.5*(1 + tanh((V(VDD, VSS) - v_present)/v_present_smooth));
         threshold = 0.5*V(VDD, VSS);
-        enable = 0.5*(1 + tanh((V(BIAS_EN, VSS) - threshold)/v_smooth));
+        enable = present*0.5*(1 + tanh((V(BIAS_EN, VSS) - threshold)/v_smooth));
         clamp = 0.5*(1 + tanh((V(CLAMP, VSS) - threshold)/v_smooth));
         released = enable*(1 - clamp);
         b0 = 0.5*(1 + tanh((V(CODE0, VSS) - threshold)/v_smooth));
@@ -81,7 +86,7 @@ module idac(VDDA, VSSA, VDD, VSS, IREF, ISCALE, CODE5, CODE4, CODE3, CODE2, CODE
 
         // OUTPUT STAGE
         v_mid = 0.5*V(VDDA, VSSA);
-        I(VDDA, OUT) <+ released*k_source*i4;
+        I(VDDA, OUT) <+ released*k_source*i4 + g_off_vdda*V(VDDA, OUT);
         I(OUT, VSSA) <+ released*(k_sink*i6 + g_out*(V(OUT, VSSA) - v_mid)) + g_off*V(OUT, VSSA);
 
         // SUPPLY

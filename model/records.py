@@ -34,7 +34,7 @@ def case(run, folder, iscale, temperature):
     full_scale = (current[63] - current[0])/2
     return {"iscale": iscale, "temperature": temperature, "full_scale": full_scale,
             "fs_error_pct": (full_scale - scale)/scale*100, "inl_lsb": inl, "dnl_lsb": dnl,
-            "agreement_pct": figures["fs_agreement_pct"]}
+            "agreement_pct": figures["fs_agreement_pct"], "code_error_lsb": figures["code_error_lsb"]}
 
 
 def commit():
@@ -66,7 +66,8 @@ def write(path, rows, run):
     lines += [
         "",
         "The model's full scale agreed with the transistors' at codes 0 and 63 within"
-        f" {max(row['agreement_pct'] for row in rows):.3f}% in every row.",
+        f" {max(row['agreement_pct'] for row in rows):.3f}% in every row, and at codes 1, 31, 32 and 62 the model lay"
+        f" within {max(row['code_error_lsb'] for row in rows):.3f} LSB of the transistors.",
         "",
     ]
     path.write_text("\n".join(lines))

@@ -12,6 +12,10 @@ ROOT = Path(__file__).resolve().parent.parent
 FIGURE = re.compile(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$")
 FAILURE = re.compile(r"(?i)^\s*(error|.*simulation\(s\) aborted|.*no such vector|.*timestep too small)")
 
+# ngspice 45 prints this when gmin and source stepping have failed and it takes the operating point
+# from a transient instead. That state need not be settled, so a run that prints it is void.
+FALLBACK = re.compile(r"(?i)transient op started")
+
 SOURCES = """\
 * REFERENCE AND SCALE CURRENTS
 Iref 0 refsrc 1u
@@ -36,6 +40,22 @@ class SimulationFailed(Exception):
     pass
 
 
+def read_log(text):
+    """Figures and failures of one ngspice log."""
+    figures, failures, fallbacks = {}, [], 0
+    for line in text.splitlines():
+        if FAILURE.match(line):
+            failures.append(line.strip())
+        if FALLBACK.search(line):
+            fallbacks += 1
+        match = FIGURE.match(line)
+        if match:
+            figures[match[1].lower()] = float(match[2])
+    if fallbacks:
+        failures.insert(0, f"{fallbacks} operating point(s) from the transient fallback")
+    return figures, failures
+
+
 def run_deck(name, text, folder):
     """Run one deck in folder and return its figures."""
     deck = folder / f"{name}.sp"
@@ -43,13 +63,7 @@ def run_deck(name, text, folder):
     deck.write_text(text)
     with open(log, "w") as out:
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
-    figures, failures = {}, []
-    for line in log.read_text(errors="replace").splitlines():
-        if FAILURE.match(line):
-            failures.append(line.strip())
-        match = FIGURE.match(line)
-        if match:
-            figures[match[1].lower()] = float(match[2])
+    figures, failures = read_log(log.read_text(errors="replace"))
     if done.returncode or failures:
         raise SimulationFailed(f"{log}: exit {done.returncode}, {'; '.join(failures[:3])}")
     return figures
@@ -62,70 +76,151 @@ def need(figures, names, deck):
     return [figures[name] for name in names]
 
 
-def preamble(title, header, netlist, iscale):
+def subckt_ports(netlist, cell):
+    """Port names of cell in a netlist file, continuation lines included."""
+    lines = Path(netlist).read_text(errors="replace").splitlines()
+    for number, line in enumerate(lines):
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1].lower() == cell.lower():
+            ports = words[2:]
+            for more in lines[number + 1:]:
+                if not more.startswith("+"):
+                    break
+                ports += more[1:].split()
+            return [port for port in ports if "=" not in port]
+    raise SimulationFailed(f"{netlist} holds no subcircuit {cell}")
+
+
+# Deck nodes of the block ports, by port name. Ports are joined by name, so a block that gains a
+# port fails here until the testbench drives it.
+NODES = {"VDDA": "vdda", "VSSA": "0", "IREF": "iref", "ISCALE": "iscale", "ISRC": "isrc", "VBP": "vbp", "VBPC": "vbpc",
+         "VBPCO": "vbpco", "VBNC": "vbnc", "PD_A": "pd_a", "PDB_A": "pdb_a", "CLAMPB_A": "clampb_a", "I2A": "i2a",
+         "I5A": "i5a", "O4": "o4", "O6": "o6", "OUT": "out"} \
+    | {f"CODE_A{bit}": f"c{bit}" for bit in range(6)} | {f"CODEB_A{bit}": f"cb{bit}" for bit in range(6)}
+
+
+def instance(name, cell, netlist, **nodes):
+    """Instance line of cell from a netlist, each port on the node of the same name in NODES or nodes."""
+    joined = NODES | {port.upper(): node for port, node in nodes.items()}
+    ports = subckt_ports(netlist, cell)
+    unknown = [port for port in ports if port.upper() not in joined]
+    if unknown:
+        raise SimulationFailed(f"{cell} has ports {', '.join(unknown)} that the model testbench does not drive")
+    return f"{name} {' '.join(joined[port.upper()] for port in ports)} {cell}\n"
+
+
+def preamble(title, header, netlist, iscale, vdda="{vdd}", vdd="{vdd_logic}"):
     return f"""{title}
 .include {header}
 .include {netlist}
 .include {ROOT}/netlist/idac_converter.spice
 .include {ROOT}/netlist/idac_analog.spice
-.include {ROOT}/bench/loop_wells.spice
+.include {ROOT}/bench/drawn_wells.spice
+.include {ROOT}/bench/schematic_wells.spice
 .param iscale={iscale}
 .option rshunt=1e12
-Vdda vdda 0 {{vdd}}
-Vdd vdd 0 {{vdd_logic}}
+Vdda vdda 0 {vdda}
+Vdd vdd 0 {vdd}
 """
 
 
 # TRANSISTORS
+# Codes compared with the model, in the order of their sweeps: the end codes set the full scale,
+# the inner codes the bit weights
+CODES = (0, 63, 1, 31, 32, 62)
+INNER_CODES = (1, 31, 32, 62)
+LEVELS = {"isrc": "xdut.xconv.isrc", "n1": "xdut.xconv.n1", "i2a": "xdut.xconv.i2a", "i5a": "xdut.xconv.i5a",
+          "o4": "xdut.xconv.o4", "o6": "xdut.xconv.o6"}
+
+
 def transistors(header, netlist, iscale):
-    """idac_analog with its level shifters, one DC sweep out of power-down to codes 0 and 63."""
-    return preamble("meanzero_idac model testbench, idac_analog at codes 0 and 63", header, netlist, iscale) + SOURCES + COMPLIANCE + """
+    """idac_analog with its level shifters, one DC sweep out of power-down for each code of CODES."""
+    text = preamble("meanzero_idac model testbench, idac_analog at codes 0, 1, 31, 32, 62 and 63", header, netlist,
+                    iscale) + SOURCES + COMPLIANCE + """
 * SWEEP PATH
 * The clamp's shifter flips while the bias is still off. Flipped after the bias, at tt and -40 C
 * it left the operating point to ngspice's transient fallback, which failed.
-* -18 to -17  power-down, clamped
-* -17 to -16  clamp released
-* -16 to 0    BIAS_EN rises, code 0
-* 0 to 1      every code input rises, code 63
+* -6 to -5  power-down, clamped
+* -5 to -4  clamp released
+* -4 to 0   BIAS_EN rises
+* The code lines are set before each sweep, so no code shifter flips within one. Code lines that
+* moved within a sweep lost it at tt where bits 1 to 4 fell together, and left operating points to
+* the transient fallback where bit 0 rose at ss -40 C and bits 1 to 4 rose together at 100 nA and -40 C.
+.csparam vlogic={vdd_logic}
 Vsweep sweep 0 0
-Bclamp clamp 0 V = {vdd_logic}*min(max(-16 - v(sweep), 0), 1)
-Bbias bias_en 0 V = {vdd_logic}*min(max((v(sweep) + 16)/16, 0), 1)
-Bcode code 0 V = {vdd_logic}*min(max(v(sweep), 0), 1)
-
+Bclamp clamp 0 V = {vdd_logic}*min(max(-4 - v(sweep), 0), 1)
+Bbias bias_en 0 V = {vdd_logic}*min(max((v(sweep) + 4)/4, 0), 1)
+""" + "".join(f"Vc{bit} c{bit} 0 0\n" for bit in range(6)) + """
 * OUTPUT
 Vout outsrc 0 {vdd/2}
 Rout outsrc out 10k
 
-XDUT vdda 0 vdd 0 iref iscale code code code code code code bias_en clamp out idac_analog
-XWELLS xdut.xconv.xcore.t xdut.xconv.n1 xdut.xconv.isrc 0 loop_wells
+XDUT vdda 0 vdd 0 iref iscale c5 c4 c3 c2 c1 c0 bias_en clamp out idac_analog
+XCORE_WELLS xdut.xconv.xcore.t xdut.xconv.n1 xdut.xconv.isrc vdda xdut.xconv.xcore.sx 0 idac_core_wells
+XOUT_WELLS vdda 0 idac_out_wells
+XARRAY_WELLS vdda xdut.xconv.xarray.va 0 idac_array_wells
+XSCALE_WELLS vdda 0 idac_scalemirror_wells
+XREF_WELLS vdda 0 idac_refmirror_wells
+XSHIFTER_WELLS vdda 0 idac_lshv_wells
 
 .control
 set num_threads=1
 option numdgt=7
-dc vsweep -18 1 0.0625
+"""
+    for code in CODES:
+        text += "".join(f"alter vc{bit} = {'vlogic' if code >> bit & 1 else '0'}\n" for bit in range(6))
+        text += f"""dc vsweep -6 0 0.0625
 let last = length(v(sweep)) - 1
-let zero = last - 16
-if abs(v(sweep)[zero]) > 1e-6
-  echo "Error: code 0 is not at point $&zero"
+if abs(v(sweep)[last]) > 1e-6
+  echo "Error: the sweep of code {code} stopped short of its end"
 end
-let iout_0 = i(vout)[zero]
-let iout_63 = i(vout)[last]
-let iscale_0 = i(vmscale)[zero]
-let iscale_63 = i(vmscale)[last]
-let idd_0 = -i(vdda)[zero]
-let idd_63 = -i(vdda)[last]
-let idd_pd = -i(vdda)[0]
-let v_isrc = (v(xdut.xconv.isrc)[zero] + v(xdut.xconv.isrc)[last])/2
-let v_i2a_0 = v(xdut.xconv.i2a)[zero]
-let v_i2a_63 = v(xdut.xconv.i2a)[last]
-let v_i5a_0 = v(xdut.xconv.i5a)[zero]
-let v_i5a_63 = v(xdut.xconv.i5a)[last]
-let v_o4_0 = v(xdut.xconv.o4)[zero]
-let v_o4_63 = v(xdut.xconv.o4)[last]
-let v_o6_0 = v(xdut.xconv.o6)[zero]
-let v_o6_63 = v(xdut.xconv.o6)[last]
-print iout_0 iout_63 iscale_0 iscale_63 idd_0 idd_63 idd_pd
-print v_isrc v_i2a_0 v_i2a_63 v_i5a_0 v_i5a_63 v_o4_0 v_o4_63 v_o6_0 v_o6_63
+let iout_{code} = i(vout)[last]
+print iout_{code}
+"""
+        if code in (0, 63):
+            text += f"let iscale_{code} = i(vmscale)[last]\nlet idd_{code} = -i(vdda)[last]\n"
+            text += "".join(f"let v_{level}_{code} = v({node})[last]\n" for level, node in LEVELS.items())
+            text += f"print iscale_{code} idd_{code} " + " ".join(f"v_{level}_{code}" for level in LEVELS) + "\n"
+        if code == 0:
+            text += """let idd_pd = -i(vdda)[0]
+let iout_pd = i(vout)[0]
+let v_out_pd = v(out)[0]
+let v_vdda_pd = v(vdda)[0]
+print idd_pd iout_pd v_out_pd v_vdda_pd
+"""
+    return text + ".endc\n.end\n"
+
+
+# VDD ABSENT
+def absent(header, netlist, iscale):
+    """idac_analog with VDD and every logic pin at 0 V while VDDA ramps, as in the startup testbench."""
+    return preamble("meanzero_idac model testbench, idac_analog with VDD absent", header, netlist, iscale,
+                    vdda="pwl(0 0.1 0.1u 0.1 10.1u {vdd})", vdd="0") + SOURCES + COMPLIANCE + """
+* VDDA ramps from 0.1 V, where every device is still off, so the shifters settle into their
+* VDD-absent state as in the startup testbench, and the current is taken from the transient.
+
+* OUTPUT
+Vout outsrc 0 {vdd/2}
+Rout outsrc out 10k
+Cout out 0 10p
+
+XDUT vdda 0 vdd 0 iref iscale vdd vdd vdd vdd vdd vdd vdd vdd out idac_analog
+XCORE_WELLS xdut.xconv.xcore.t xdut.xconv.n1 xdut.xconv.isrc vdda xdut.xconv.xcore.sx 0 idac_core_wells
+XOUT_WELLS vdda 0 idac_out_wells
+XARRAY_WELLS vdda xdut.xconv.xarray.va 0 idac_array_wells
+XSCALE_WELLS vdda 0 idac_scalemirror_wells
+XREF_WELLS vdda 0 idac_refmirror_wells
+XSHIFTER_WELLS vdda 0 idac_lshv_wells
+
+.control
+set num_threads=1
+option numdgt=7
+save i(vdda) i(vout)
+tran 0.2u 40u 0 0.5u
+meas tran absent_idd avg i(vdda) from=38u to=40u
+meas tran absent_out avg i(vout) from=38u to=40u
+let absent_idd = -absent_idd
+print absent_idd absent_out
 .endc
 .end
 """
@@ -148,11 +243,8 @@ Vi5 i5a 0 {(levels['v_i5a_0'] + levels['v_i5a_63'])/2}
 """
     for bit in range(6):
         text += f"Vc{bit} c{bit} 0 0\nVcb{bit} cb{bit} 0 {{vdd}}\n"
-    text += """
-XREF vdda 0 iref vbp vbpc vbpco vbnc pd_a pdb_a idac_refmirror
-XSCALE vdda 0 iscale isrc vbnc pd_a pdb_a idac_scalemirror
-XARRAY vdda vbp vbpc c5 c4 c3 c2 c1 c0 cb5 cb4 cb3 cb2 cb1 cb0 i2a i5a idac_array
-
+    text += "\n" + instance("XREF", "idac_refmirror", netlist) + instance("XSCALE", "idac_scalemirror", netlist) \
+        + instance("XARRAY", "idac_array", netlist) + """
 .control
 set num_threads=1
 option numdgt=7
@@ -170,28 +262,44 @@ option numdgt=7
 
 
 # TRANSLINEAR CORE
-def core(header, netlist, iscale, levels):
-    """idac_core fed by ideal currents through 1 MOhm, O4 and O6 held at their levels in idac_analog."""
-    unit = 1e-6/63
-    isrc = 8/7*iscale
+def core(header, netlist, iscale, levels, blocks):
+    """idac_core fed the array's and the scale mirror's currents through 1 MOhm, O4 and O6 held at their levels in idac_analog."""
+    i2_mid, i2_step = (blocks["i2_0"] + blocks["i2_63"])/2, (blocks["i2_63"] - blocks["i2_0"])/63
+    i5_mid, i5_step = (blocks["i5_0"] + blocks["i5_63"])/2, (blocks["i5_0"] - blocks["i5_63"])/63
+    readout = "".join(f"if abs(v(code)[{CORE_POINTS[name]}] - ({code})) > 1e-6\n"
+                      f"  echo \"Error: V(code) is not {code} at point {CORE_POINTS[name]}\"\nend\n"
+                      for name, code in CORE_CODES.items())
+    readout += "".join(f"let {kind}_{name} = {meter}#branch[{index}]\n"
+                       for name, index in CORE_POINTS.items() for kind, meter in METERS)
+    readout += "print " + " ".join(f"{kind}_{name}" for name in CORE_POINTS for kind, _ in METERS) + "\n"
+    readout += "".join(f"let isrc_{code} = vms#branch[{CORE_POINTS[code]}]\n" for code in ("0", "63"))
     return preamble("meanzero_idac model testbench, core fed by ideal currents", header, netlist, iscale) + f"""
 Vpd pd_a 0 0
 Vpdb pdb_a 0 {{vdd}}
 
 * INPUT CURRENTS
-* Vcode moves units from I5 to I2, 1 V a unit, so I2 = (36 + V(code)) units and I5 = (36 - V(code)) units.
-Vcode code 0 0
-Ii2 vdda src2 {36*unit}
-Ii5 vdda src5 {36*unit}
-Gi2 vdda src2 code 0 {unit}
-Gi5 src5 vdda code 0 {unit}
+* V(code) moves I2 and I5 by one code a volt from their midscale values, so V(code) at 31.5 and
+* -31.5 gives the array's currents at codes 63 and 0.
+Vsweep sweep 0 0
+Bcode code 0 V = 8*(min(max(v(sweep), 0), 3.9375) - min(max(v(sweep) - 3.9375, 0), 7.875))
+Ii2 vdda src2 {i2_mid}
+Ii5 vdda src5 {i5_mid}
+Gi2 vdda src2 code 0 {i2_step}
+Gi5 src5 vdda code 0 {i5_step}
 Ri2 src2 pin2 1meg
 Ri5 src5 pin5 1meg
 Vm2 pin2 i2a 0
 Vm5 pin5 i5a 0
-Iisrc vdda srcs {isrc}
+Iisrc vdda srcs {blocks["isrc_out"]}
 Risrc srcs pins 1meg
 Vms pins isrc 0
+
+* STARTING POINT
+* Started cold, the core alone settled at ss -40 C in the loop's off state (N1 and T low, P and Q
+* at VSSA), even from nodesets at the macro's own levels. N1 is therefore held at idac_analog's
+* level through a conductance that falls from 1 mS to 1 fS over the first 64 points and is then
+* removed, so the sweep follows the operating state of the macro.
+Bhold n1 0 I = 1e-3*pow(10, -3*(v(sweep) + 4))*(v(sweep) < 0)*(v(n1) - {levels['v_n1']})
 
 * OUTPUTS
 * The levels of idac_analog at codes 0 and 63, in a line between them
@@ -203,50 +311,35 @@ Vm4 o4c o4h 0
 Vm6 o6c o6h 0
 
 * BIAS
-XREF vdda 0 iref vbp vbpc vbpco vbnc pd_a pdb_a idac_refmirror
-""" + SOURCES + f"""
-XDUT vdda 0 i2a i5a isrc o4c o6c vbp vbnc pd_a pdb_a n1 n1 idac_core
-XWELLS xdut.t n1 isrc 0 loop_wells
-
-* STARTING POINT
-* As in the core testbench: the slow corner needs it.
-.nodeset v(xdut.t)={{vdd-0.2}} v(n1)={{vdd-0.85}} v(isrc)={{vdd-0.85}}
-.nodeset v(xdut.p)={{vdd-1.5}} v(xdut.q)={{vdd-1.5}} v(i2a)=0.9 v(i5a)=0.9
+{instance('XREF', 'idac_refmirror', netlist)}""" + SOURCES + f"""
+{instance('XDUT', 'idac_core', netlist, o4='o4c', o6='o6c', n1='n1', nfb='n1')}
+XCORE_WELLS xdut.t n1 isrc vdda xdut.sx 0 idac_core_wells
 
 .control
 set num_threads=1
 option numdgt=7
 
-* Both sweeps start at the midscale pair and reach the end codes by continuation
-dc vcode 0 31.5 0.5
-dc vcode 0 -31.5 -0.5
-setplot const
-let last = length(dc1.vm4#branch) - 1
-let i4_63 = dc1.vm4#branch[last]
-let i6_63 = dc1.vm6#branch[last]
-let i2_63 = dc1.vm2#branch[last]
-let i5_63 = dc1.vm5#branch[last]
-let isrc_63 = dc1.vms#branch[last]
-let i4_0 = dc2.vm4#branch[last]
-let i6_0 = dc2.vm6#branch[last]
-let i2_0 = dc2.vm2#branch[last]
-let i5_0 = dc2.vm5#branch[last]
-let isrc_0 = dc2.vms#branch[last]
-print i4_63 i6_63 i2_63 i5_63 isrc_63 i4_0 i6_0 i2_0 i5_0 isrc_0
-""" + INNER_POINTS + """.endc
+* Midscale while the hold fades, up to code 63, then down to code 0
+dc vsweep -4 11.8125 0.0625
+let n1_mid = v(n1)[{CORE_POINTS['mid']}]
+print n1_mid
+{readout}print isrc_0 isrc_63
+.endc
 .end
 """
 
 
-# Inner points of the core sweeps, for the loop fit: the midscale pair, then a quarter, a half and
-# three quarters of the way to each end code (points 16, 32 and 48 of each half-unit sweep)
-INNER = [("mid", "dc1", 0), ("p16", "dc1", 16), ("p32", "dc1", 32), ("p48", "dc1", 48),
-         ("m16", "dc2", 16), ("m32", "dc2", 32), ("m48", "dc2", 48)]
+# Points of the core sweep: the end codes, the midscale pair, and a quarter, a half and three
+# quarters of the way to each end code. Midscale is point 64, code 63 point 127 and code 0 point 253.
+def core_point(code):
+    """Index of the sweep point at V(code) = code, on the way up for code >= 0 and on the way down below."""
+    return int(64 + 2*code) if code >= 0 else int(190 - 2*code)
+
+
+CORE_CODES = {"0": -31.5, "63": 31.5, "mid": 0, "p8": 8, "p16": 16, "p24": 24, "m8": -8, "m16": -16, "m24": -24}
+CORE_POINTS = {name: core_point(code) for name, code in CORE_CODES.items()}
 METERS = (("i4", "vm4"), ("i6", "vm6"), ("i2", "vm2"), ("i5", "vm5"))
-INNER_POINTS = "".join(f"let {kind}_{name} = {plot}.{meter}#branch[{index}]\n"
-                       for name, plot, index in INNER for kind, meter in METERS) \
-    + "print " + " ".join(f"{kind}_{name}" for name, _, _ in INNER for kind, _ in METERS) + "\n"
-LOOP_POINTS = ["0", "63"] + [name for name, _, _ in INNER]
+LOOP_POINTS = list(CORE_POINTS)
 
 
 # OUTPUT STAGE
@@ -263,13 +356,11 @@ I4 vdda o4 {currents['i4_63']}
 I6 vdda o6 {currents['i6_63']}
 
 * BIAS
-XREF vdda 0 iref vbp vbpc vbpco vbnc pd_a pdb_a idac_refmirror
-
+{instance('XREF', 'idac_refmirror', netlist)}
 * OUTPUT
 Vout out 0 {{vdd/2}}
 
-XDUT vdda 0 o4 o6 out vbnc vbpco clampb_a pd_a pdb_a idac_out
-
+{instance('XDUT', 'idac_out', netlist)}
 .control
 set num_threads=1
 option numdgt=7
@@ -283,8 +374,8 @@ option numdgt=7
 
 
 # MODEL
-def model(header, iscale, parameters, codes=(0, 63)):
-    """The Verilog-A model with the testbench's sources, at each code given."""
+def model(header, iscale, parameters, codes=CODES, absent=False):
+    """The Verilog-A model with the testbench's sources, at each code given, then with VDD absent if asked."""
     card = " ".join(f"{name}={value:.9g}" for name, value in parameters.items())
     text = f"""meanzero_idac model testbench, Verilog-A model
 .include {header}
@@ -314,6 +405,9 @@ option numdgt=7
         for bit in range(6):
             text += f"alter vc{bit} = {'vlogic' if code >> bit & 1 else '0'}\n"
         text += f"op\nlet model_{code} = i(vout)\nlet model_scale_{code} = i(vmscale)\nprint model_{code} model_scale_{code}\n"
+    if absent:
+        text += "alter vdd = 0\nalter vbias = 0\n" + "".join(f"alter vc{bit} = 0\n" for bit in range(6))
+        text += "op\nlet model_absent_idd = -i(vdda)\nlet model_absent_out = i(vout)\nprint model_absent_idd model_absent_out\n"
     return text + ".endc\n.end\n"
 
 
@@ -350,6 +444,13 @@ def fit_loop(loop):
 
 
 # FIT
+def off_conductances(sourced, v_out, v_vdda):
+    """OUT leakage in power-down as conductances to VSSA and to VDDA, from the current OUT sources at v_out.
+
+    A sunk current goes to the first and a sourced one (ff at 125 C) to the second, so neither is negative."""
+    return max(-sourced, 0)/v_out, max(sourced, 0)/(v_vdda - v_out)
+
+
 def fit(full, blocks, loop, stage):
     """Model parameters from the block runs."""
     parameters = {"k_scale": blocks["isrc_out"]/blocks["iscale_in"]}
@@ -363,7 +464,7 @@ def fit(full, blocks, loop, stage):
     parameters["k_stand2"] = blocks["i2_0"]/iref
     parameters["k_stand5"] = blocks["i5_63"]/blocks["iref_63"]
 
-    # I4/(I4 + I6) = c + (1 - 2c) r/(1 + r) with r = k (I2/I5)^a, over the nine points of the core sweeps
+    # I4/(I4 + I6) = c + (1 - 2c) r/(1 + r) with r = k (I2/I5)^a, over the nine points of the core sweep
     parameters.update(fit_loop(loop))
     parameters["k_sum"] = sum((loop[f"i4_{code}"] + loop[f"i6_{code}"])/loop[f"isrc_{code}"] for code in (0, 63))/2
 
@@ -381,6 +482,8 @@ def fit(full, blocks, loop, stage):
     parameters["k_idd"] = (spent[1] - spent[0])/(loop["i4_63"] - loop["i4_0"])
     parameters["idd_quiet"] = spent[0] - parameters["k_idd"]*loop["i4_0"]
     parameters["idd_pd"] = full["idd_pd"]
+
+    parameters["g_off"], parameters["g_off_vdda"] = off_conductances(full["iout_pd"], full["v_out_pd"], full["v_vdda_pd"])
     return parameters
 
 
@@ -401,21 +504,35 @@ def figures_of(parameters):
     shown["idd_quiet_ua"] = 1e6*parameters["idd_quiet"]
     shown["idd_slope"] = parameters["k_idd"]
     shown["idd_pd_na"] = 1e9*parameters["idd_pd"]
+    shown["off_conductance_ps"] = 1e12*parameters["g_off"]
+    shown["off_conductance_vdda_ps"] = 1e12*parameters["g_off_vdda"]
     return shown
+
+
+def code_errors(full, behaviour):
+    """Model less transistors at each code of CODES, in LSB of the transistors' (I(63) - I(0))/63."""
+    lsb = (full["iout_63"] - full["iout_0"])/63
+    return {code: (behaviour[f"model_{code}"] - full[f"iout_{code}"])/lsb for code in CODES}
 
 
 def characterise(folder, header, netlist, iscale=1e-6):
     """Every run of one corner. Returns the fitted parameters and the figures."""
     full = run_deck("transistors", transistors(header, netlist, iscale), folder)
-    need(full, ["iout_0", "iout_63", "iscale_0", "iscale_63", "idd_0", "idd_63", "idd_pd", "v_isrc", "v_i2a_0",
-                "v_i2a_63", "v_i5a_0", "v_i5a_63", "v_o4_0", "v_o4_63", "v_o6_0", "v_o6_63"], "transistors")
+    need(full, [f"iout_{code}" for code in CODES] + ["idd_pd", "iout_pd", "v_out_pd", "v_vdda_pd"]
+         + [f"{kind}_{code}" for kind in ["iscale", "idd"] + [f"v_{level}" for level in LEVELS] for code in (0, 63)],
+         "transistors")
+    full["v_isrc"] = (full["v_isrc_0"] + full["v_isrc_63"])/2
+    full["v_n1"] = (full["v_n1_0"] + full["v_n1_63"])/2
 
     blocks = run_deck("blocks", bias_blocks(header, netlist, iscale, full), folder)
     states = ["0", "63"] + [f"b{bit}" for bit in range(6)]
     need(blocks, ["isrc_out", "iscale_in"] + [f"{kind}_{state}" for kind in ("i2", "i5", "iref") for state in states], "blocks")
 
-    loop = run_deck("core", core(header, netlist, iscale, full), folder)
-    need(loop, ["isrc_0", "isrc_63"] + [f"{kind}_{name}" for kind, _ in METERS for name in LOOP_POINTS], "core")
+    loop = run_deck("core", core(header, netlist, iscale, full, blocks), folder)
+    need(loop, ["isrc_0", "isrc_63", "n1_mid"] + [f"{kind}_{name}" for kind, _ in METERS for name in LOOP_POINTS], "core")
+    if abs(loop["n1_mid"] - full["v_n1"]) > 0.02:
+        raise SimulationFailed(f"core deck left the macro's operating state: N1 {loop['n1_mid']:.4f} V at midscale"
+                               f" against {full['v_n1']:.4f} V in idac_analog")
 
     stage = run_deck("output", output(header, netlist, iscale, loop), folder)
     need(stage, [f"out_{code}_{name}" for code in (0, 63) for name in ("low", "mid", "high")], "output")
@@ -424,25 +541,44 @@ def characterise(folder, header, netlist, iscale=1e-6):
     (folder / "model_parameters.json").write_text(json.dumps(parameters, indent=1) + "\n")
 
     behaviour = run_deck("model", model(header, iscale, parameters), folder)
-    need(behaviour, ["model_0", "model_63", "model_scale_0", "model_scale_63"], "model")
+    need(behaviour, [f"model_{code}" for code in CODES] + ["model_scale_0", "model_scale_63"], "model")
 
     full_scale = (full["iout_63"] - full["iout_0"])/2
+    errors = code_errors(full, behaviour)
     model_scale = (behaviour["model_63"] - behaviour["model_0"])/2
     model_iscale = (behaviour["model_scale_0"] + behaviour["model_scale_63"])/2
     figures = {
         "fs_agreement_pct": abs(model_scale - full_scale)/abs(full_scale)*100,
         "model_fs_error_pct": abs(model_scale - model_iscale)/model_iscale*100,
+        "code_error_lsb": max(abs(errors[code]) for code in INNER_CODES),
         "fs_transistors_ua": 1e6*full_scale,
         "fs_model_ua": 1e6*model_scale,
     }
+    for code in CODES:
+        figures[f"code{code}_error_lsb"] = errors[code]
     return parameters, figures | figures_of(parameters)
+
+
+def vdd_absent(folder, header, netlist, parameters, iscale=1e-6):
+    """VDDA current of the transistors and of the model with VDD and every logic pin at 0 V."""
+    transistor = run_deck("absent", absent(header, netlist, iscale), folder)
+    need(transistor, ["absent_idd", "absent_out"], "absent")
+    behaviour = run_deck("model_absent", model(header, iscale, parameters, codes=(), absent=True), folder)
+    need(behaviour, ["model_absent_idd", "model_absent_out"], "model_absent")
+    return {
+        "vdd_absent_idd_na": 1e9*transistor["absent_idd"],
+        "vdd_absent_idd_model_na": 1e9*behaviour["model_absent_idd"],
+        "vdd_absent_out_na": 1e9*transistor["absent_out"],
+        "vdd_absent_out_model_na": 1e9*behaviour["model_absent_out"],
+    }
 
 
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     try:
-        _, figures = characterise(folder, header, netlist)
+        parameters, figures = characterise(folder, header, netlist)
+        figures |= vdd_absent(folder, header, netlist, parameters)
     except (SimulationFailed, ZeroDivisionError, ValueError) as error:
         print(f"model testbench failed: {error}")
         return 1

@@ -68,6 +68,16 @@ XAP4 SUM PLOAD VSSA VSSA sg13_hv_nmos w=2u l=4u
 XAPT1 PTAIL VBPCO PSWITCH VDDA sg13_hv_pmos w=0.35u l=22u ; 50 nA
 XAPT2 PSWITCH REL_A VDDA VDDA sg13_hv_pmos w=1u l=0.5u
 
+* BIAS-PHASE TAILS
+* The I6 sink reaches SUM about a microsecond before the source's gate line G4 and pulls SUM to
+* VSSA, and 50 nA tails bring it back at 1 V/us. Four times that current is added while clamped and
+* switched off at full speed by the release, before the slow REL_A ramp lets the output switch
+* conduct, so only the small tails are left to hold SUM while OUT connects.
+XANT3 NTAIL VBNC NBOOST VSSA sg13_hv_nmos w=1.4u l=35u ; 200 nA more while clamped
+XANT4 NBOOST HOLD VSSA VSSA sg13_hv_nmos w=1u l=0.5u
+XAPT3 PTAIL VBPCO PBOOST VDDA sg13_hv_pmos w=1.4u l=22u ; 200 nA more while clamped
+XAPT4 PBOOST CLAMPB_A VDDA VDDA sg13_hv_pmos w=1u l=0.5u
+
 * Once released, the amplifiers' inner nodes float and the operating point of the stage turns
 * singular. XAPS keeps drawing a little of the PMOS tail, and once the tail is off it takes PTAIL
 * to VSSA over a few us, slowly because XAP1 couples PTAIL into OUT. The other nodes get devices
@@ -82,5 +92,9 @@ XAPL3 PLOAD VSSA VSSA VSSA sg13_hv_nmos w=5u l=0.5u ; always off
 * POWER-DOWN
 XPD1 O6 PD_A VSSA VSSA sg13_hv_nmos w=1u l=0.5u ; sink gate line low
 XPD2 O4 PD_A VSSA VSSA sg13_hv_nmos w=1u l=0.5u ; turnaround gate line low
-XPD3 G4 PDB_A VDDA VDDA sg13_hv_pmos w=1u l=0.5u ; source gate line high
+* G4 is held low, not high. After power-down the diode then lifts it to within a threshold of
+* VDDA as soon as VBPCO opens the cascodes, and the turnaround only has to pull it down the last
+* few hundred mV, so the source follows the I6 sink by half a microsecond less. The cascodes are
+* off in power-down, so the source mirror draws only their leakage.
+XPD3 G4 PD_A VSSA VSSA sg13_hv_nmos w=1u l=0.5u ; source gate line low
 .ends idac_out

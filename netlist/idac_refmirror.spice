@@ -2,13 +2,16 @@
 
 * INPUT MIRROR
 * IREF splits over seven pairs so that one pair is the 1/7 step of every output.
-XNIB0 NIN IREF VSSA VSSA sg13_hv_nmos w=2u l=20u ; density of the macro's 10/20 mirrors at 0.7 uA
-XNIB1 NIN IREF VSSA VSSA sg13_hv_nmos w=2u l=20u
-XNIB2 NIN IREF VSSA VSSA sg13_hv_nmos w=2u l=20u
-XNIB3 NIN IREF VSSA VSSA sg13_hv_nmos w=2u l=20u
-XNIB4 NIN IREF VSSA VSSA sg13_hv_nmos w=2u l=20u
-XNIB5 NIN IREF VSSA VSSA sg13_hv_nmos w=2u l=20u
-XNIB6 NIN IREF VSSA VSSA sg13_hv_nmos w=2u l=20u
+* Every IREF gate is 1/10, so IREF charges 23 gates of 10 um2 after power-down in under a
+* microsecond. These mirrors only bias the array and the cascodes, and Iout depends on no ratio
+* among them.
+XNIB0 NIN IREF VSSA VSSA sg13_hv_nmos w=1u l=10u ; density of the macro's 10/20 mirrors at 0.7 uA
+XNIB1 NIN IREF VSSA VSSA sg13_hv_nmos w=1u l=10u
+XNIB2 NIN IREF VSSA VSSA sg13_hv_nmos w=1u l=10u
+XNIB3 NIN IREF VSSA VSSA sg13_hv_nmos w=1u l=10u
+XNIB4 NIN IREF VSSA VSSA sg13_hv_nmos w=1u l=10u
+XNIB5 NIN IREF VSSA VSSA sg13_hv_nmos w=1u l=10u
+XNIB6 NIN IREF VSSA VSSA sg13_hv_nmos w=1u l=10u
 XNIC0 IREF VBNC NIN VSSA sg13_hv_nmos w=2u l=2u ; same density on VBNC as the 10/2 cascodes
 XNIC1 IREF VBNC NIN VSSA sg13_hv_nmos w=2u l=2u
 XNIC2 IREF VBNC NIN VSSA sg13_hv_nmos w=2u l=2u
@@ -18,18 +21,21 @@ XNIC5 IREF VBNC NIN VSSA sg13_hv_nmos w=2u l=2u
 XNIC6 IREF VBNC NIN VSSA sg13_hv_nmos w=2u l=2u
 
 * ARRAY GATE BIAS
-* 8/7 IREF into a replica of 72 units, so each unit carries IREF/63. The replica has the unit's W/L
+* 11/7 IREF into a replica of 99 units, so each unit carries IREF/63. The replica has the unit's W/L
 * at a tenth of its length, so its gate adds little to VBP, and the whole IREF-sized current slews
 * the 1440 um2 of array gates after power-down. Its short channel moves u by a few percent, which
 * the transfer does not see.
-XNPB0 NP IREF VSSA VSSA sg13_hv_nmos w=2u l=20u ; IREF/7 each
-XNPB1 NP IREF VSSA VSSA sg13_hv_nmos w=2u l=20u
-XNPB2 NP IREF VSSA VSSA sg13_hv_nmos w=2u l=20u
-XNPB3 NP IREF VSSA VSSA sg13_hv_nmos w=2u l=20u
-XNPB4 NP IREF VSSA VSSA sg13_hv_nmos w=2u l=20u
-XNPB5 NP IREF VSSA VSSA sg13_hv_nmos w=2u l=20u
-XNPB6 NP IREF VSSA VSSA sg13_hv_nmos w=2u l=20u
-XNPB7 NP IREF VSSA VSSA sg13_hv_nmos w=2u l=20u
+XNPB0 NP IREF VSSA VSSA sg13_hv_nmos w=1u l=10u ; IREF/7 each
+XNPB1 NP IREF VSSA VSSA sg13_hv_nmos w=1u l=10u
+XNPB2 NP IREF VSSA VSSA sg13_hv_nmos w=1u l=10u
+XNPB3 NP IREF VSSA VSSA sg13_hv_nmos w=1u l=10u
+XNPB4 NP IREF VSSA VSSA sg13_hv_nmos w=1u l=10u
+XNPB5 NP IREF VSSA VSSA sg13_hv_nmos w=1u l=10u
+XNPB6 NP IREF VSSA VSSA sg13_hv_nmos w=1u l=10u
+XNPB7 NP IREF VSSA VSSA sg13_hv_nmos w=1u l=10u
+XNPB8 NP IREF VSSA VSSA sg13_hv_nmos w=1u l=10u
+XNPB9 NP IREF VSSA VSSA sg13_hv_nmos w=1u l=10u
+XNPB10 NP IREF VSSA VSSA sg13_hv_nmos w=1u l=10u
 XNPC0 VBP VBNC NP VSSA sg13_hv_nmos w=2u l=2u
 XNPC1 VBP VBNC NP VSSA sg13_hv_nmos w=2u l=2u
 XNPC2 VBP VBNC NP VSSA sg13_hv_nmos w=2u l=2u
@@ -38,14 +44,17 @@ XNPC4 VBP VBNC NP VSSA sg13_hv_nmos w=2u l=2u
 XNPC5 VBP VBNC NP VSSA sg13_hv_nmos w=2u l=2u
 XNPC6 VBP VBNC NP VSSA sg13_hv_nmos w=2u l=2u
 XNPC7 VBP VBNC NP VSSA sg13_hv_nmos w=2u l=2u
-XPB PM VBP VDDA VDDA sg13_hv_pmos w=7.2u l=2u ; 72 units of W/L 1/20
-XPCA VBP VBPC PM VDDA sg13_hv_pmos w=18u l=2u ; 72 unit cascode pairs of W/L 1/8 each
+XNPC8 VBP VBNC NP VSSA sg13_hv_nmos w=2u l=2u
+XNPC9 VBP VBNC NP VSSA sg13_hv_nmos w=2u l=2u
+XNPC10 VBP VBNC NP VSSA sg13_hv_nmos w=2u l=2u
+XPB PM VBP VDDA VDDA sg13_hv_pmos w=9.9u l=2u ; 99 units of W/L 1/20
+XPCA VBP VBPC PM VDDA sg13_hv_pmos w=24.75u l=2u ; 99 unit cascode pairs of W/L 1/8 each
 
 * ARRAY CASCODE BIAS
-XNQB0 NQ IREF VSSA VSSA sg13_hv_nmos w=2u l=20u ; 4/7 IREF
-XNQB1 NQ IREF VSSA VSSA sg13_hv_nmos w=2u l=20u
-XNQB2 NQ IREF VSSA VSSA sg13_hv_nmos w=2u l=20u
-XNQB3 NQ IREF VSSA VSSA sg13_hv_nmos w=2u l=20u
+XNQB0 NQ IREF VSSA VSSA sg13_hv_nmos w=1u l=10u ; 4/7 IREF
+XNQB1 NQ IREF VSSA VSSA sg13_hv_nmos w=1u l=10u
+XNQB2 NQ IREF VSSA VSSA sg13_hv_nmos w=1u l=10u
+XNQB3 NQ IREF VSSA VSSA sg13_hv_nmos w=1u l=10u
 XNQC0 VBPC VBNC NQ VSSA sg13_hv_nmos w=2u l=2u
 XNQC1 VBPC VBNC NQ VSSA sg13_hv_nmos w=2u l=2u
 XNQC2 VBPC VBNC NQ VSSA sg13_hv_nmos w=2u l=2u
@@ -54,7 +63,7 @@ XPQ VBPC VBPC VDDA VDDA sg13_hv_pmos w=4u l=20u ; unit VSD 0.25 V at ss, 0.33 V 
 
 * OUTPUT CASCODE BIAS
 * XNRB has no cascode on purpose. It feeds VBNC through XPS, so the bias cannot rest with VBNC at zero.
-XNRB VBPCO IREF VSSA VSSA sg13_hv_nmos w=2u l=20u ; IREF/7
+XNRB VBPCO IREF VSSA VSSA sg13_hv_nmos w=1u l=10u ; IREF/7
 XPR VBPCO VBPCO VDDA VDDA sg13_hv_pmos w=1u l=22u ; bottom VSD 0.22 V at 1.2 uA, ss
 
 * NMOS CASCODE BIAS
@@ -64,7 +73,10 @@ XNS VBNC VBNC VSSA VSSA sg13_hv_nmos w=2u l=35u ; bottom VDS 0.23 V at 1.2 uA, s
 * POWER-DOWN
 XPDI IREF PD_A VSSA VSSA sg13_hv_nmos w=1u l=1u ; shunts IREF and the NMOS gates
 XPDN VBNC PD_A VSSA VSSA sg13_hv_nmos w=1u l=1u
-XPDP VBP PDB_A VDDA VDDA sg13_hv_pmos w=1u l=1u ; L=1u keeps the off leakage low
+* VBP is pulled low, not high: the array's units sit on VA, which power-down pulls low too, so they
+* are off either way, and a VBP that fell with VDDA dragged VA below VSSA through the units' gates.
+* From below, the replica diode also lifts VBP faster after power-down than IREF could pull it down.
+XPDP VBP PD_A VSSA VSSA sg13_hv_nmos w=1u l=1u ; L=1u keeps the off leakage low
 XPDQ VBPC PDB_A VDDA VDDA sg13_hv_pmos w=1u l=1u
 XPDR VBPCO PDB_A VDDA VDDA sg13_hv_pmos w=1u l=1u
 .ends idac_refmirror

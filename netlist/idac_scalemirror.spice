@@ -6,8 +6,8 @@ XNIDC ISCALE VBNC A1 VSSA sg13_hv_nmos w=10u l=2u ; cascode, weak inversion for 
 XNO B1 ISCALE VSSA VSSA sg13_hv_nmos w=10u l=20u ; copies Iscale into the PMOS diode
 XNOC GS VBNC B1 VSSA sg13_hv_nmos w=10u l=2u ; cascode
 
-* 7:8 PMOS MIRROR
-* Eight of seven units make ISRC = (8/7) Iscale, which restores the full scale that the standing units take.
+* 7:11 PMOS MIRROR
+* Eleven of seven units make ISRC = (11/7) Iscale, which restores the full scale that the standing units take.
 * W/L 0.2 at 143 nA a unit is strong enough inversion for a 0.3% ratio sigma. ISRC sees no cascode,
 * because N3 moves by under 1 mV over the codes.
 XPD1 GS GS VDDA VDDA sg13_hv_pmos w=4u l=20u ; diode unit
@@ -25,6 +25,9 @@ XPO5 ISRC GS VDDA VDDA sg13_hv_pmos w=4u l=20u ; output unit
 XPO6 ISRC GS VDDA VDDA sg13_hv_pmos w=4u l=20u ; output unit
 XPO7 ISRC GS VDDA VDDA sg13_hv_pmos w=4u l=20u ; output unit
 XPO8 ISRC GS VDDA VDDA sg13_hv_pmos w=4u l=20u ; output unit
+XPO9 ISRC GS VDDA VDDA sg13_hv_pmos w=4u l=20u ; output unit
+XPO10 ISRC GS VDDA VDDA sg13_hv_pmos w=4u l=20u ; output unit
+XPO11 ISRC GS VDDA VDDA sg13_hv_pmos w=4u l=20u ; output unit
 
 * POWER-DOWN
 XSW1 ISCALE PD_A VSSA VSSA sg13_hv_nmos w=1u l=0.5u ; shunts ISCALE and holds the gate line low

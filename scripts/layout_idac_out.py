@@ -28,6 +28,8 @@ CASCODES = {
     },
 }
 NMOS_LONG = {
+    "XPD3": ("G4", "PD_A", "VSSA", 1, 0.5, 1),
+    "XANT3": ("NTAIL", "VBNC", "NBOOST", 1.4, 35, 1),
     "XANT1": ("NTAIL", "VBNC", "NSWITCH", 0.35, 35, 1),
     "XFD2": ("FALL", "VBNC", "VSSA", 1, 35, 1),
 }
@@ -37,6 +39,7 @@ NMOS_SWITCHES = {
     "XPD2": ("O4", "PD_A", "VSSA", 1, 0.5, 1),
     "XRN2": ("NAND_A", "PDB_A", "VSSA", 1, 0.5, 1),
     "XRN1": ("HOLD", "CLAMPB_A", "NAND_A", 1, 0.5, 1),
+    "XANT4": ("NBOOST", "HOLD", "VSSA", 1, 0.5, 1),
     "XAPL3": ("PLOAD", "VSSA", "VSSA", 5, 0.5, 1),
     "XAP3": ("PLOAD", "PLOAD", "VSSA", 2, 4, 1),
     "XAP4": ("SUM", "PLOAD", "VSSA", 2, 4, 1),
@@ -67,7 +70,8 @@ PMOS_SMALL = {  # one finger each, in one n-well on VDDA
     "XANL1": ("NTAIL", "VDDA", "VDDA", 5, 0.5, 1),
     "XRP1": ("HOLD", "CLAMPB_A", "VDDA", 1, 0.5, 1),
     "XRP2": ("HOLD", "PDB_A", "VDDA", 1, 0.5, 1),
-    "XPD3": ("G4", "PDB_A", "VDDA", 1, 0.5, 1),
+    "XAPT4": ("PBOOST", "CLAMPB_A", "VDDA", 1, 0.5, 1),
+    "XAPT3": ("PTAIL", "VBPCO", "PBOOST", 1.4, 22, 1),
 }
 CAPACITORS = {"XCR": ("REL_A", "VSSA"), "XCF": ("RELB_A", "VSSA")}  # top plate, bottom plate
 
@@ -88,6 +92,7 @@ def tap(kind, x0, y0, x1, y1):
 # nets of the lower row take the lowest tracks and those of the upper row the highest.
 # REL_A and RELB_A sit near the top because the release timing shifts with a few fF on them. OUT
 # takes the top track, so its stubs cross no other track, and HOLD lies between VDDA and PDB_A.
+# The boost nets run above OUT, under the upper row, away from OUT's stubs (check_short_tracks).
 # Beside PLOAD, the clamp edge on HOLD knocked the parking amplifier's load mirror off as the switch
 # closed, and stubs of OUT across the logic tracks coupled the PD and clamp edges into the pin.
 TRACKS = ["A6", "B6", "A4", "B4", "C4", "D4", "O6", "O4", "G4", "VBNC", "VBPCO", "SUM", "PTAIL",
@@ -96,6 +101,8 @@ TRACKS = ["A6", "B6", "A4", "B4", "C4", "D4", "O6", "O4", "G4", "VBNC", "VBPCO",
 TRACK_PITCH = 1.2
 track_y = {net: TRACK_PITCH * i for i, net in enumerate(TRACKS)}
 CHANNEL_TOP = track_y[TRACKS[-1]]
+SHORT_TRACKS = ["NBOOST", "PBOOST"]  # above the channel, upper row only
+track_y.update({net: CHANNEL_TOP + TRACK_PITCH * (i + 1) for i, net in enumerate(SHORT_TRACKS)})
 track_taps = {}
 stubs = []
 
@@ -122,6 +129,14 @@ def check_stubs():
                 clashes.append(f"{net1} at x={x1:.2f} and {net2} at x={x2:.2f}")
     if clashes:
         raise SystemExit("stub clashes: " + "; ".join(clashes))
+
+
+def check_short_tracks():
+    out_stubs = [x for x, _, _, net in stubs if net == "OUT"]
+    for net in SHORT_TRACKS:
+        left, right = min(track_taps[net]) - 1.0, max(track_taps[net]) + 1.0
+        if any(left < x < right for x in out_stubs):
+            raise SystemExit(f"{net} track runs over a stub of OUT")
 
 
 def draw_tracks():
@@ -249,17 +264,20 @@ def build():
 
     # release logic, ramps, switch, parking amplifiers and power-down above the channel, with the
     # ramp capacitors over the facing ends of the two groups
-    # The row starts at x = 10 because that keeps its stubs clear of those of the matched rows,
-    # which check_stubs confirms. Moving either row means finding a new start.
+    # The row starts at x = -38.96, which keeps its stubs clear of those of the matched rows
+    # (check_stubs confirms) and the devices from XAPL3 on over the taps of SUM, OUT and the
+    # release nets. The gap of 4.12 um puts the VBNC stub of XFD2 in line with one below. Moving
+    # either row means finding a new start.
     above = CHANNEL_TOP + 4.0
-    x = nmos_group(10.0, above, NMOS_LONG)
-    x = nmos_group(x + 4.0, above, NMOS_SWITCHES)
+    x = nmos_group(-38.96, above, NMOS_LONG)
+    x = nmos_group(x + 4.12, above, NMOS_SWITCHES)
     cap_x = x - 14.0
     pmos_group(x + 4.0, above, PMOS_SMALL)
     for top_net, bottom_net in CAPACITORS.values():
         cap_x = mim_capacitor(cap_x, above + 9.0, top_net, bottom_net) + 4.0
 
     check_stubs()
+    check_short_tracks()
     draw_tracks()
 
     for net in PORTS:

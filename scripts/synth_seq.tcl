@@ -17,6 +17,9 @@ dfflibmap -liberty $liberty
 opt
 abc -liberty $liberty
 hilomap -singleton -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO
+# Each CODE bit leaves through a buffer. CODE[5] is D[5] in every state, and write_spice would
+# otherwise join the two ports by a voltage source.
+insbuf -buf sg13g2_buf_1 A X w:CODE
 
 # Internal nets are split and renamed so that write_spice joins no aliases by voltage sources.
 splitnets

@@ -4,7 +4,7 @@
 module idac_seq_reset_tb;
 
     localparam int PERIOD       = 1000;
-    localparam int RELEASE_EDGE = 2 + 12;  // synchroniser and bias phase
+    localparam int CODE_EDGE    = 2 + 10;  // synchroniser, bias phase and the clock after release
 
     logic       CLK = 1'bx;
     logic       PD  = 1'bx;
@@ -21,17 +21,18 @@ module idac_seq_reset_tb;
 
     // CHECKS AND STIMULUS
     task automatic check(string step);
-        bit after_release = reset_seen && (CLAMP === 1'b0 || edges >= RELEASE_EDGE);
+        bit code_applied = reset_seen && edges >= CODE_EDGE;
 
         checks++;
 
         // Icarus 13 returns 1 from $isunknown of any concatenation, so each signal is tested alone.
         if (reset_seen && ($isunknown(BIAS_EN) || $isunknown(CLAMP)))
             report(step, "BIAS_EN or CLAMP unknown");
-        if (CLAMP === 1'b1 && $isunknown(CODE))
-            report(step, "CODE unknown while clamped");
-        if (after_release && CODE !== D)
-            report(step, "CODE differs from D after release");
+        // The held code follows D[5], so it can only be known when D[5] is.
+        if ((CLAMP === 1'b1 || (reset_seen && !code_applied)) && !$isunknown(D[5]) && $isunknown(CODE))
+            report(step, "CODE unknown before D is applied");
+        if (code_applied && CODE !== D)
+            report(step, "CODE differs from D once applied");
     endtask
 
     task automatic report(string step, string problem);
@@ -68,12 +69,13 @@ module idac_seq_reset_tb;
         return $random(seed);
     endfunction
 
-    // X on D through power-down and the bias phase, then a known D two clocks before release
+    // X on D[4:0] through power-down and the bias phase, then a known D two clocks before it
+    // applies. D[5] stays known, because the held code is the midscale code on D's side of zero.
     task automatic wake_up_with_unknown_d();
-        set_d('x);
+        set_d({1'($random(seed)), 5'bx});
         clock(2);
         set_pd(0);
-        clock(RELEASE_EDGE - 2);
+        clock(CODE_EDGE - 2);
         set_d(random_code());
         clock(4);
         repeat (10) set_d(random_code());

@@ -4,9 +4,9 @@
 module idac_seq_tb;
 
     localparam int PERIOD       = 1000;
-    localparam int BIAS_EN_EDGE = 2;                  // two synchroniser flip-flops
-    localparam int RELEASE_EDGE = BIAS_EN_EDGE + 12;  // then the bias phase
-    localparam logic [5:0] MIDSCALE = 6'd31;
+    localparam int COUNT_EDGE   = 2;                  // two synchroniser flip-flops
+    localparam int RELEASE_EDGE = COUNT_EDGE + 9;     // clamp released after the bias phase
+    localparam int CODE_EDGE    = RELEASE_EDGE + 1;   // D applied a clock later
 
     logic       CLK = 0;
     logic       PD  = 0;
@@ -20,17 +20,17 @@ module idac_seq_tb;
     idac_seq dut (.*);
 
     // REFERENCE MODEL
-    int edges;  // rising CLK edges since PD fell, held at RELEASE_EDGE
+    int edges;  // rising CLK edges since PD fell, held at CODE_EDGE
 
     always @(posedge CLK or posedge PD)
         if (PD)
             edges <= 0;
-        else if (edges < RELEASE_EDGE)
+        else if (edges < CODE_EDGE)
             edges <= edges + 1;
 
-    wire       expect_bias_en = edges >= BIAS_EN_EDGE;
+    wire       expect_bias_en = !PD;
     wire       expect_clamp   = edges < RELEASE_EDGE;
-    wire [5:0] expect_code    = expect_clamp ? MIDSCALE : D;
+    wire [5:0] expect_code    = edges < CODE_EDGE ? (D[5] ? 6'd32 : 6'd31) : D;
 
     // CHECKS AND STIMULUS
     task automatic check(string step);
@@ -71,7 +71,7 @@ module idac_seq_tb;
         set_pd(1);
         clock();
         set_pd(0);
-        clock(RELEASE_EDGE);
+        clock(CODE_EDGE);
     endtask
 
     // Out of power-down with a random D, stopped after state clocks
@@ -91,14 +91,14 @@ module idac_seq_tb;
             #start set_pd(1);
         join
         set_pd(0);
-        clock(RELEASE_EDGE + 1);
+        clock(CODE_EDGE + 1);
     endtask
 
     // The same with a PD pulse shorter than a clock
     task automatic pulse_in_state(int state, int start, int width);
         enter_state(state);
         fork
-            clock(RELEASE_EDGE + 2);
+            clock(CODE_EDGE + 2);
             begin
                 #start set_pd(1);
                 #width set_pd(0);
@@ -115,9 +115,9 @@ module idac_seq_tb;
         clock(3);
 
         // NORMAL RELEASE
-        // D moves in both phases of every clock and must reach CODE only at release.
+        // D moves in both phases of every clock and must reach CODE only a clock after release.
         set_pd(0);
-        repeat (RELEASE_EDGE + 3)
+        repeat (CODE_EDGE + 3)
             fork
                 clock();
                 begin
@@ -133,7 +133,7 @@ module idac_seq_tb;
         // PD IN EVERY STATE
         // Starts of 250 ns and 750 ns fall in the low and the high phase. A pulse of 400 ns from
         // 250 ns spans a rising edge.
-        for (int state = 0; state <= RELEASE_EDGE + 2; state++) begin
+        for (int state = 0; state <= CODE_EDGE + 2; state++) begin
             pd_in_state(state, 250);
             pd_in_state(state, 750);
             pulse_in_state(state, 250, 100);
@@ -152,7 +152,7 @@ module idac_seq_tb;
         repeat (5) set_d(random_code());
         set_pd(0);
         repeat (5) set_d(random_code());
-        clock(RELEASE_EDGE + 2);
+        clock(CODE_EDGE + 2);
         repeat (5) set_d(random_code());
 
         $display("failures = %0d", failures);

@@ -1,0 +1,32 @@
+* N-well junctions of the blocks that are not drawn yet, from estimated outlines
+* Every PMOS of these blocks has its bulk on VDDA, so each block is taken as one n-well on VDDA
+* around its PMOS, with the kit's n-well to substrate diode at the outline's area and perimeter.
+* The outlines are estimates written here by hand, to be replaced by the GDS once a block is drawn.
+
+* ARRAY
+* 99 unit sites of 4 um x 24 um (the 1/20 unit device and its two 0.5/8 cascodes side by side) in
+* an 11 x 9 matrix, the 12 steering switches in a row beside it, and 1.5 um of well around all:
+* 47 um x 230 um on the switched supply VA. The header has a well of its own on VDDA, 8 um x 6 um.
+.subckt idac_array_wells VDDA VA SUB
+XW1 VA SUB ddnwpsub ab=10810p pb=554u
+XW2 VDDA SUB ddnwpsub ab=48p pb=28u
+.ends idac_array_wells
+
+* SCALE MIRROR
+* 18 PMOS units of 4/20 and two dummies in one row at 5.5 um pitch, with XSW2: 113 um x 24 um.
+.subckt idac_scalemirror_wells VDDA SUB
+XW1 VDDA SUB ddnwpsub ab=2712p pb=274u
+.ends idac_scalemirror_wells
+
+* REFERENCE MIRROR
+* XPB, XPCA, XPQ, XPR, XPS and the three pull-ups: 40 um x 30 um.
+.subckt idac_refmirror_wells VDDA SUB
+XW1 VDDA SUB ddnwpsub ab=1200p pb=140u
+.ends idac_refmirror_wells
+
+* LEVEL SHIFTERS
+* The five VDDA PMOS of each of the eight shifters in one well along the row: 8 x 12 um x 14 um.
+* The input inverter's PMOS sits in a well on VDD, which the logic supply carries.
+.subckt idac_lshv_wells VDDA SUB
+XW1 VDDA SUB ddnwpsub ab=1344p pb=220u
+.ends idac_lshv_wells

@@ -12,8 +12,8 @@ The full scale follows the scale current, not the process.
 
 The conversion is done by a subthreshold translinear loop of six matched PMOS (M1 to M6), each in
 its own n-well with its bulk on its source. The two overlapping loops give I1 I2 = I3 I4 and
-I1 I5 = I3 I6. A steering array sends D + 4.5 units to I2 and 67.5 - D units to I5, and the scale
-mirror feeds ISRC = (8/7) Iscale into the loop, so
+I1 I5 = I3 I6. A steering array sends D + 18 units to I2 and 81 - D units to I5, and the scale
+mirror feeds ISRC = (11/7) Iscale into the loop, so
 
     I4 - I6 = ISRC (I2 - I5)/(I2 + I5) = Iscale (2D - 63)/63
 
@@ -26,17 +26,17 @@ Mode" (P. Vinodhini, C. Anandhan), section II.
 ```
  IREF ----> idac_refmirror --VBP,VBPC--> idac_array ==I2A,I5A==> idac_core ==O4,O6==> idac_out --> OUT
  ISCALE --> idac_scalemirror ------------------ISRC-------------> idac_core
- D[5:0] --> idac_seq (code 31 while clamped) --> idac_lshv x6 --CODE_A/CODEB_A--> idac_array
+ D[5:0] --> idac_seq (31 or 32 while clamped) --> idac_lshv x6 --CODE_A/CODEB_A--> idac_array
  PD, CLK -> idac_seq --BIAS_EN, CLAMP--> idac_lshv x2 --> power-down and release switches
 ```
 
 | block | file | function |
 |---|---|---|
 | idac_refmirror | netlist/idac_refmirror.spice | cascoded NMOS input mirror for IREF, array gate and cascode bias, VBNC and VBPCO |
-| idac_scalemirror | netlist/idac_scalemirror.spice | cascoded NMOS input mirror for ISCALE, 7:8 PMOS source of ISRC |
-| idac_array | netlist/idac_array.spice | 72 cascoded PMOS units, binary groups with differential switches, 2 x 4.5 standing units (written by scripts/gen_array.py) |
-| idac_core | netlist/idac_core.spice | M1 to M6 in two halves each, feedback device MT (gate on port NFB), start-up injector, I2 and I5 sink mirrors, 2 pF MIM at N1; drawn by scripts/layout_idac_core.py |
-| idac_out | netlist/idac_out.spice | cascoded sink and source mirrors meeting at one node, starved release edges, parking followers, one transmission gate to OUT |
+| idac_scalemirror | netlist/idac_scalemirror.spice | cascoded NMOS input mirror for ISCALE, 7:11 PMOS source of ISRC |
+| idac_array | netlist/idac_array.spice | 99 cascoded PMOS units, binary groups with differential switches, 2 x 18 standing units, on a supply VA that power-down opens (written by scripts/gen_array.py) |
+| idac_core | netlist/idac_core.spice | M1 to M6 in two halves each, drain switches on M1, M4 and M6, feedback device MT (gate on port NFB), start-up injector, I2 and I5 sink mirrors, 2 pF MIM at N1; drawn by scripts/layout_idac_core.py |
+| idac_out | netlist/idac_out.spice | cascoded sink and source mirrors meeting at one node, starved release edges, parking followers with extra tail current while clamped, one transmission gate to OUT; drawn by scripts/layout_idac_out.py |
 | idac_lshv | netlist/idac_lshv.spice | VDD to VDDA level shifter with a defined state while VDD is absent |
 | idac_seq | rtl/idac_seq.sv | wake-up sequencer, synthesised to kit cells by scripts/synth_seq.tcl for the macro netlist |
 | idac_converter | netlist/idac_converter.spice | every analog block but the level shifters |
@@ -101,7 +101,7 @@ doc/model_records.md.
 | ISCALE | 0.1 to 1 uA sunk | scale current, sets the full scale |
 | D[5:0] | VDD logic | code, offset binary, not registered |
 | PD | VDD logic | power-down when high; must be high while VDD or VDDA ramps |
-| CLK | VDD logic, 1 MHz | sequencer clock, needed only for wake-up |
+| CLK | VDD logic, 1 MHz (0.9 to 1.1 MHz) | sequencer clock, needed only for wake-up |
 | OUT | 0.5 V to VDDA - 0.6 V | output current, positive when sourced |
 
 D is not registered. After wake-up it passes straight to the array, so no setup or hold time to
@@ -112,12 +112,18 @@ and bits that change at different times pass through intermediate codes for the 
 
 In power-down every NMOS gate line is pulled to VSSA, every PMOS gate line to VDDA, IREF and
 ISCALE are shunted to VSSA, and OUT is disconnected. PD clears the sequencer asynchronously.
-When PD falls the sequencer passes it through two flip-flops and asserts BIAS_EN. For 12 clocks it
-holds the array at code 31 while the loop and the bias lines settle. The output stage's two
-currents meet at one node, which two small followers park at OUT's level while the clamp is on.
-The sequencer then applies D and releases the clamp in the same clock, and the release edges
-are current-starved (about 3 V/us), so the switch charge leaves as a current inside the glitch
-band.
+BIAS_EN follows PD at once, so the bias lines and the loop start as PD falls. PD also passes
+through two flip-flops, and from the second rising edge of CLK the sequencer counts 9 clocks to
+the clamp release and a tenth to applying D, so the clamp opens at the 11th edge after PD falls
+and D reaches the array at the 12th. Until then the array holds the midscale code on D's side of
+zero (31, or 32 when D is 32 or above). The output stage's two currents meet at one node, which
+two small followers park at OUT's level while the clamp is on, with extra tail current that the
+release switches off. The release edges are current-starved (about 3 V/us), so the switch charge
+leaves as a current inside the glitch band, and OUT carries the half LSB of the held code, which
+lies between zero and the final value, for the clock before D arrives.
+
+At 1.1 MHz the bias gets at least 9.1 us before the clamp opens; at 0.9 MHz with PD falling just
+after an edge, D arrives 13.3 us after PD.
 
 With VDD absent the level shifters come up with OUT low, so BIAS_EN reads low and the macro is in
 power-down. The clamp channel then reads released, but OUT stays disconnected, because the
@@ -131,13 +137,17 @@ sequencer's RTL inside ngspice through the d_cosim code model with Icarus, while
 block stays transistors: ngspice 45 loses the timestep on the kit's flip-flops after a rejected
 step. The macro netlist idac_top keeps the sequencer synthesised to the kit's cells.
 idac_core and idac_out are simulated from their extracted layouts in every testbench. The
-n-well junctions of the loop devices, which neither the device model nor the extraction holds,
-are added in every testbench of the macro from the kit's diode model. `make crossings` runs the shortest
+n-well junctions, which neither the device model nor the extraction holds, are added in every
+testbench of the macro from the kit's diode model: for the drawn blocks from their GDS by
+scripts/well_junctions.py (bench/drawn_wells.spice, generated and committed), for the others from
+outlines estimated in bench/schematic_wells.spice. `make crossings` runs the shortest
 testbenches at the crossings of the supply, temperature and passive ranges (doc/crossings.md).
 
 The Verilog-A model (model/idac.va, compiled by OpenVAF) follows the circuit's equations. The
 model testbench (model/run_model.py) simulates the blocks at each corner, fits the model's
-parameters from them and compares its full scale with idac_analog's at codes 0 and 63. The
+parameters from them and compares its full scale with idac_analog's at codes 0 and 63, its
+output at codes 1, 31, 32 and 62 (model_code_error), and its VDDA current with VDD absent. It
+fails when any of its own decks took its operating point from ngspice's transient fallback. The
 logic testbench (bench/logic/) runs a self-checking Icarus testbench of the sequencer against a
 cycle model of the sequence, and a reset test. flow/ places and routes the sequencer with the
 kit's stock OpenROAD flow.

@@ -15,12 +15,12 @@ the two array currents, so the full scale follows ISCALE and the reference curre
 ```
  IREF ----> idac_refmirror --VBP,VBPC--> idac_array ==I2A,I5A==> idac_core ==O4,O6==> idac_out --> OUT
  ISCALE --> idac_scalemirror ------------------ISRC-------------> idac_core
- D[5:0] --> idac_seq (code 31 while clamped) --> idac_lshv x6 --CODE_A/CODEB_A--> idac_array
+ D[5:0] --> idac_seq (31 or 32 while clamped) --> idac_lshv x6 --CODE_A/CODEB_A--> idac_array
  PD, CLK -> idac_seq --BIAS_EN, CLAMP--> idac_lshv x2 --> power-down and release switches
 ```
 
-The array steers D + 4.5 units to I2 and 67.5 - D units to I5, the scale mirror feeds
-ISRC = (8/7) Iscale into the loop, and the loop gives I4 - I6 = ISRC (I2 - I5)/(I2 + I5). The
+The array steers D + 18 units to I2 and 81 - D units to I5, the scale mirror feeds
+ISRC = (11/7) Iscale into the loop, and the loop gives I4 - I6 = ISRC (I2 - I5)/(I2 + I5). The
 output stage copies I4 and I6 to one summing node and connects it to OUT through one
 transmission gate.
 
@@ -34,7 +34,7 @@ transmission gate.
 | ISCALE | 0.1 to 1 uA sunk | scale current, sets the full scale |
 | D[5:0] | VDD logic | code, offset binary, not registered |
 | PD | VDD logic | power-down when high; must be high while VDD or VDDA ramps |
-| CLK | VDD logic, 1 MHz | sequencer clock, needed only for wake-up |
+| CLK | VDD logic, 1 MHz (0.9 to 1.1 MHz) | sequencer clock, needed only for wake-up |
 | OUT | 0.5 V to VDDA - 0.6 V | output current, positive when sourced |
 
 ## Operating conditions
@@ -47,7 +47,7 @@ transmission gate.
 | IREF | | 1 uA | |
 | ISCALE | 0.1 uA | 1 uA | 1 uA |
 | OUT voltage | 0.5 V | | VDDA - 0.6 V |
-| CLK | | 1 MHz | |
+| CLK | 0.9 MHz | 1 MHz | 1.1 MHz |
 
 ## Electrical characteristics
 
@@ -146,7 +146,8 @@ commit 217969f.
 
 Each loop device is two halves, each in its own n-well tied to that device's source, in one
 common-centroid row with a dummy at each end. The mirrors are interdigitated with dummies, a
-p-tap ring surrounds the loop row, and the 2 pF MIM capacitor lies beside it. Both blocks are
+p-tap ring surrounds the loop row, and the 2 pF MIM capacitor lies below the row at its right
+end, off the row's centre. Both blocks are
 DRC clean and match their schematics in LVS.
 
 ![idac_core](layout_idac_core.png)

@@ -197,7 +197,9 @@ only a drain held near the well can stop.
 - The same switch in the drains of M4 and M6 gave 22 nA, but the transfer sweep out of
   power-down then fell into a wrong state where the pull-ups of N1 and N3 let go (N1 at 0.79 V,
   P at 0.43 V) and needed the transient fallback at six points before it stopped at the slow
-  corner. Shorting those two switches in the extracted netlist cured it. Dropped.
+  corner. Shorting those two switches in the extracted netlist cured it. Dropped then, and kept
+  from release 0.4 (XPD6, XPD7), since the sweep now starts awake at code 0 with the clamp on:
+  `signoff sim idd --corner fast` 22.9 nA with the loop wells alone.
 - N3 held a diode drop below P and Q in power-down, to turn M4 and M6 off, gave 32 nA but left
   N3 0.57 V low at -40 C, so the wells of M4 and M6 lifted N1 above VDDA at wake-up again and the
   glitch at the slow corner rose from 0 to 27 fC. Dropped.
@@ -243,11 +245,75 @@ the two-point fit read that as a_loop = 0.893, so the model's records gave 0.886
 where the core itself, fed the same currents, stays within 0.114 LSB of the line through its end
 codes. The model now has a crossing fraction k_cross, and k_loop, a_loop and k_cross are fitted
 over nine points of the core sweeps (the end codes, midscale and a quarter, a half and three
-quarters of the way to each end). The records give 0.123 LSB there, and the fit misses the
-core's own points by at most 0.007 LSB in every row (`make model_records` on commit 0a353cb). Its
+quarters of the way to each end). The records give 0.123 LSB there (`make model_records` on
+commit 0a353cb). Its
 full-scale error there, -7.08%, agrees with the transistors' -7.07% in the transfer testbench at tt,
 now that it carries the wells too.
 
 ## Flow power grid on a small die
 At 25% core utilisation the sequencer's core was 45.6 um wide and the stock power grid stopped
 with PDN-0185. At 10% the die is 107.8 um wide and the grid builds.
+
+## Wake-up glitch hidden behind the output hold (fixed)
+The `wakeup` testbench integrated the current in the hold source, behind 10 kOhm and 10 pF.
+Taken at the pin, the circuit of release 0.3 gave 1.99 fC at tt, code 63, VDDA/2 and 5.15 fC at
+code 8, VDDA - 0.6 V (scratch runs of the testbench with the pin source added, on commit
+f46418b), where it had printed 0 fC. The testbench now integrates the pin current.
+
+## Slow tail after the clamp release (fixed)
+At the fast corner, code 0, VDDA/2, a 0.9 MHz clock and PD falling just after an edge, OUT
+settled 25.5 us after PD (scratch run of `wakeup` on commit f46418b). Waveforms of P, Q, I2A, O4
+and G4 showed a tail of about 2.8 us time constant after the release, set by the 4.5 standing
+units (71 nA in P and O4 at code 0) against some picofarads of gate. 9 standing units gave
+1.6 us and 13.5 gave 1.2 us (scratch runs at the same case), 18 gave about 1 us. The design has
+18 units a side and a 7:11 scale mirror.
+
+## Bias phase too short at the slow corner (fixed)
+With the release moved to 8 or 9 clocks, the loop at ss, 2.2 V, -40 C had not settled when the
+clamp opened with a 1.1 MHz clock: 660 fC at code 63. The chain after BIAS_EN took about 8 us
+there: IREF charging 21 gates of 40 um2 and VBPCO, then VBP slewing 1980 um2 of array gates from
+VDDA, then I2A, then P and Q slewing a volt. We made the IREF gates 1/10, the array units 0.7/14,
+let BIAS_EN follow PD so the synchroniser's wait counts as bias time, and hold VBP low in
+power-down so the replica diode lifts it after power-down.
+
+## Code step while the output switch closes (fixed)
+With the faster tail, `wakeup` at the pin gave 10.9 fC at tt, code 63, VDDA/2. The code moved to
+D at the clamp release, the core's currents moved within the microsecond that REL_A takes to
+close the switch, the parking followers could not hold SUM (it rose 0.77 V above OUT), and that
+charge went into OUT when the switch conducted. D is now applied a clock after the release.
+
+## Held code at the edge of the band (fixed)
+With D applied a clock after the release, OUT carries the held code 31 for that clock, which is
+-0.5 LSB: exactly the lower edge of the band of every positive final value. At the slow corner
+its offset put it 14 to 30 nA below zero, 4.25 fC at code 63 with OUT at 0.5 V. The held code is
+now the midscale code on D's side of zero, 31 or 32, so it lies between zero and the final value.
+
+## SUM pulled to VSSA before the release (fixed)
+The I6 sink reaches SUM about a microsecond before the I4 source's gate line G4 and pulls SUM to
+VSSA, and the 50 nA followers bring it back at about 1 V/us. With the shorter bias phase the
+clamp opened with SUM up to 2.3 V from OUT at the fast corner (11.4 fC at code 63, OUT 0.5 V,
+1.1 MHz) and at the slow corner. Four things cure it: BIAS_EN follows PD at once, 200 nA more
+follower tail while clamped (switched off by the release), G4 held low in power-down so the
+source arrives half a microsecond sooner, and the lighter VBP load above. SUM is then within
+12 mV of OUT at the release in the cases run at 1.1 MHz.
+
+## Array supply left floating in power-down (fixed)
+The array's units and their well moved to VA behind a header, to stop the well's junction
+(about 9 nA at 125 C) in power-down. Left floating, VA was kicked to 4.1 V by the gate lines
+rising at power-down and came down at 3 mV/us, so `idd` still read 42.9 nA. A pull-down on VA
+in the array subcircuit first did nothing, because VSSA was not a port of idac_array and named a
+floating local node. With VSSA a port, `idd` read 28.9 nA. In `startup`, the supply's fall
+between the two start states then dragged VA below VSSA through the units' gates once both of
+its switches were off, and the run stopped with 'timestep too small' at VA. VBP is now pulled low
+in power-down, and the testbench's VDDA falls to 0.1 V over 5 us in place of 0 V within 1 us;
+with VBP low alone, or the fall to 0.1 V within 1 us, it still stopped.
+
+## Loop held in its low state by the larger sinks (fixed)
+With 99 units the sinks draw up to 1.57 uA from N1. The stability testbench's operating point at
+the slow corner then settled in a second DC state (N1 0.7 V, T 1.55 V, P and Q near VSSA), where MT
+is fully on and M1 carries its current with T a VSG above N1, too close to VDDA for the injector
+XSU to conduct. XSU at twice the width left codes 0 and 31 in that state, and five times
+the width cured it in the schematic. The cure at the cause is M1's drain switch XPD5 made long
+(1/20), which limits M1's current (about 3 uA at ss, -40 C by hand estimate): M1 cannot then hold T
+down, and the schematic and extracted runs no longer find the state. XSU and XSV are twice as wide as before, and `stability` converges in
+its own analysis at tt, slow and fast (scratch runs on the final netlist).

@@ -55,6 +55,5 @@ The design has 45 cells (6 flip-flops, 3 clock buffers, 15 port buffers). The wo
 runs from D to CODE through the release mux, so its slack is the 600 ns left between the input
 and output budgets. The worst register-to-register setup slack is 999 ns. The worst hold slack is
 between the two synchroniser stages at the fast corner, and repair left it alone because it
-already exceeds the margin. A separate OpenROAD timing session on the final database, SDC and SPEF
-gave the same setup and hold slacks. The run took 1.5 minutes of wall time and 2.2 CPU minutes,
+already exceeds the margin. The run took 1.5 minutes of wall time and 2.2 CPU minutes,
 45 s of it in detailed routing.
