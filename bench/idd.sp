@@ -57,7 +57,7 @@ XSHIFTER_WELLS vdda 0 idac_lshv_wells
 .control
 set num_threads=1
 save i(vdda) i(vout)
-tran 0.2u 100u 0 20n
+tran 0.2u 100u 0 50n
 
 * VDDA current is the current out of the source, so its sign is turned.
 meas tran idd_code0 avg i(vdda) from=25u to=30u

@@ -20,8 +20,9 @@ meanzero_idac output stage alone, glitch charge at clamp release
 
 .csparam code={code} vhold={vhold} tpd={tpd} trel={trel} tstop={tstop} i4final={i4final} i6final={i6final}
 * The band edge is 16 nA from the final value and the charge is counted in fC, so currents are
-* resolved to 1 pA.
-.option abstol=1e-12 vntol=1e-6 method=gear
+* resolved to 1 pA. In power-down SUM and the mirrors' inner nodes float on off devices, and
+* 1 TOhm from every node to ground gives the operating point in its own analysis.
+.option abstol=1e-12 vntol=1e-6 method=gear rshunt=1e12
 
 * SUPPLY
 Vdda vdda 0 {vdd}

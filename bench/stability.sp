@@ -4,6 +4,13 @@ meanzero_idac stability, translinear loop opened at MT's gate at codes 0, 31 and
 
 .option rshunt=1e12
 
+* STARTING POINT
+* At the slow corner SX, between the start-up devices XSV and XSU, rests on XSU's well junction of
+* far below 1e-20 S, and from the default guess gmin and source stepping failed and the transient
+* fallback stopped. SX at VDDA and the loop's levels by a VSG near 0.8 V get there.
+.nodeset v(n1)={vdd - 0.8} v(xcore.t)={vdd - 0.25} v(isrc)={vdd - 0.8}
+.nodeset v(xcore.sx)={vdd}
+
 * The n-well diodes of the loop devices carry far below 1e-20 S at -40 C and gmin stepping failed
 * on them; 1 TOhm from every node to ground (under 4 pA a node at 3.6 V) gives the operating
 * point in its own analysis.

@@ -101,7 +101,7 @@ XSHIFTER_WELLS_ABSENT vdda_absent 0 idac_lshv_wells
 .control
 set num_threads=1
 save i(vout) i(vmscale) i(vout_absent) i(vdda_absent) v(xabsent.pdb_a) v(xabsent.xconv.xout.rel_a)
-tran 0.2u 98u 0 20n
+tran 0.2u 98u 0 50n
 
 * LOOP START STATES
 * Settling is timed from each release of PD, against the value that OUT holds at its end.

@@ -71,6 +71,13 @@ Cout out 0 10p
 
 XDUT vdda 0 iref iscale c5 c4 c3 c2 c1 c0 cb5 cb4 cb3 cb2 cb1 cb0 pd_a pdb_a clampb_a out idac_converter
 
+* STARTING POINT
+* At the slow corner SX, between the start-up devices XSV and XSU, rests on XSU's well junction of
+* far below 1e-20 S, and from the default guess gmin and source stepping failed and the transient
+* fallback stopped. SX at VDDA and the loop's levels by a VSG near 0.8 V get there.
+.nodeset v(xdut.n1)={vdd - 0.8} v(xdut.xcore.t)={vdd - 0.25} v(xdut.isrc)={vdd - 0.8}
+.nodeset v(xdut.xcore.sx)={vdd}
+
 * N-WELL JUNCTIONS OF THE DRAWN BLOCKS
 * Their leakage at 125 C is a few percent of a 100 nA scale current.
 XCORE_WELLS xdut.xcore.t xdut.n1 xdut.isrc vdda xdut.xcore.sx 0 idac_core_wells

@@ -27,12 +27,12 @@ Rscale scalesrc scalepin 1meg
 Vmscale scalepin iscale 0
 
 * CLOCK AND POWER-DOWN
-* PD falls at 3 us, pd_phase of a clock period before a rising edge: 0.98 makes the synchroniser
+* PD falls at 1 us, pd_phase of a clock period before a rising edge: 0.98 makes the synchroniser
 * wait a whole period for its first edge, and 0.02 gives the bias the least time before release.
 * The clock runs from the first edge after PD falls to the one after the edge that applies D (the
 * 12th), since CLK is needed only for wake-up. Each edge costs some 55 time steps, and nothing
 * analog loads the clock here but its pin.
-.param tpd=3u tclk={1u/clk_mhz}
+.param tpd=1u tclk={1u/clk_mhz}
 .param phase={pd_phase}
 .param tedge={tpd + phase*tclk}
 Vclk clks 0 pulse(0 {vdd_logic} {tedge} 2n 2n {tclk/2 - 2n} {tclk} 13)
@@ -55,7 +55,8 @@ Rd1 d1s d1 1k
 Rd0 d0s d0 1k
 
 * CHIP ROUTING AT THE LOGIC PINS
-Cpin_clk clk 0 0.2p
+* CLK has none here: in this testbench it drives only the sequencer's RTL, and the 0.2 ns corner
+* of 1 kOhm and 0.2 pF cost some 40 time steps at each clock edge.
 Cpin_pd pd 0 0.2p
 Cpin_d5 d5 0 0.2p
 Cpin_d4 d4 0 0.2p
@@ -84,21 +85,21 @@ XOUT_WELLS vdda 0 idac_out_wells
 .control
 set num_threads=1
 save i(vpin) i(vmscale) v(codeval) v(pin) v(xdut.clamp) v(xdut.xanalog.xconv.xout.sum)
-tran 0.2u 30u 0 40n
+tran 0.2u 26u 0 50n
 wrdata wakeup.dat i(vpin)
 
 * The final value is checked against the ideal transfer, so a loop that never started
 * can't pass by settling to its own wrong value.
 let d = v(codeval)[0]
-meas tran final avg i(vpin) from=28u to=30u
-meas tran scale avg i(vmscale) from=28u to=30u
+meas tran final avg i(vpin) from=24u to=26u
+meas tran scale avg i(vmscale) from=24u to=26u
 let lsb = 2*scale/63
 let ideal = scale*(2*d - 63)/63
 let off_lsb = abs(final - ideal)/lsb
 
 * SETTLING FROM PD FALLING
 let bad = abs(i(vpin) - final) gt 0.5*lsb
-let settle = vecmax(time*bad) - 3u
+let settle = vecmax(time*bad) - 1u
 if settle < 0
   let settle = 0
 end
@@ -116,7 +117,7 @@ end
 let above = (i(vpin) - high)*(i(vpin) gt high)
 let below = (low - i(vpin))*(i(vpin) lt low)
 let outside = above + below
-meas tran charge integ outside from=3u to=30u
+meas tran charge integ outside from=1u to=26u
 let glitch_fc = charge*1e15
 let glitch_lsb = vecmax(outside)/lsb
 
@@ -126,7 +127,7 @@ meas tran sum_at_release find v(xdut.xanalog.xconv.xout.sum) at=release
 meas tran out_at_release find v(pin) at=release
 let sum_out_mv = (sum_at_release - out_at_release)*1e3
 let release_us = release*1e6
-let points_per_us = length(time)/30
+let points_per_us = length(time)/26
 
 * A final value more than 1 LSB plus the 3% full-scale allowance from the ideal voids the figures.
 let void = off_lsb gt 1.95

@@ -326,6 +326,6 @@ belong to the quarter range of release 0.5 and are not in this table.
      - 18 standing units a side with a 7:11 scale mirror (tail near 1.2 us at the fast corner),
        lighter IREF and VBP loads (1/10 reference devices, 0.7/14 array units), BIAS_EN from PD,
        and a count of 9 clocks to the clamp release and 10 to D from the synchroniser's second
-       edge. The start-up injector XSU is doubled to outrun the larger sink current in the loop's
-       low state.
+       edge. The larger sink current leaves the loop a second DC state at the slow corner, an
+       open item in ``signoff/pending``.
      - ``wakeup_worst``, ``wakeup_fast_clock_glitch``, ``startup`` (both start states).

@@ -35,6 +35,16 @@ Dscale scalesrc vdda compliance
 .model compliance d is=1e-15 rs=1e6
 """
 
+# N-well junctions of idac_analog as XDUT, as in the macro testbenches
+MACRO_WELLS = """\
+XCORE_WELLS xdut.xconv.xcore.t xdut.xconv.n1 xdut.xconv.isrc vdda xdut.xconv.xcore.sx 0 idac_core_wells
+XOUT_WELLS vdda 0 idac_out_wells
+XARRAY_WELLS vdda xdut.xconv.xarray.va 0 idac_array_wells
+XSCALE_WELLS vdda 0 idac_scalemirror_wells
+XREF_WELLS vdda 0 idac_refmirror_wells
+XSHIFTER_WELLS vdda 0 idac_lshv_wells
+"""
+
 
 class SimulationFailed(Exception):
     pass
@@ -156,13 +166,7 @@ Vout outsrc 0 {vdd/2}
 Rout outsrc out 10k
 
 XDUT vdda 0 vdd 0 iref iscale c5 c4 c3 c2 c1 c0 bias_en clamp out idac_analog
-XCORE_WELLS xdut.xconv.xcore.t xdut.xconv.n1 xdut.xconv.isrc vdda xdut.xconv.xcore.sx 0 idac_core_wells
-XOUT_WELLS vdda 0 idac_out_wells
-XARRAY_WELLS vdda xdut.xconv.xarray.va 0 idac_array_wells
-XSCALE_WELLS vdda 0 idac_scalemirror_wells
-XREF_WELLS vdda 0 idac_refmirror_wells
-XSHIFTER_WELLS vdda 0 idac_lshv_wells
-
+""" + MACRO_WELLS + """
 .control
 set num_threads=1
 option numdgt=7
@@ -195,9 +199,13 @@ print idd_pd iout_pd v_out_pd v_vdda_pd
 def absent(header, netlist, iscale):
     """idac_analog with VDD and every logic pin at 0 V while VDDA ramps, as in the startup testbench."""
     return preamble("meanzero_idac model testbench, idac_analog with VDD absent", header, netlist, iscale,
-                    vdda="pwl(0 0.1 0.1u 0.1 10.1u {vdd})", vdd="0") + SOURCES + COMPLIANCE + """
+                    vdda="pwl(0 0.1 0.1u 0.1 10.1u {vdd})", vdd="0") + SOURCES + """
 * VDDA ramps from 0.1 V, where every device is still off, so the shifters settle into their
 * VDD-absent state as in the startup testbench, and the current is taken from the transient.
+* The startup testbench's tolerances, integration and step limit and no compliance diodes, because
+* at -40 C the step control lost the timestep on the n-well junctions and on the diode of IREF
+* while VDDA was still low.
+.option abstol=1e-10 vntol=1e-5 method=gear
 
 * OUTPUT
 Vout outsrc 0 {vdd/2}
@@ -205,18 +213,12 @@ Rout outsrc out 10k
 Cout out 0 10p
 
 XDUT vdda 0 vdd 0 iref iscale vdd vdd vdd vdd vdd vdd vdd vdd out idac_analog
-XCORE_WELLS xdut.xconv.xcore.t xdut.xconv.n1 xdut.xconv.isrc vdda xdut.xconv.xcore.sx 0 idac_core_wells
-XOUT_WELLS vdda 0 idac_out_wells
-XARRAY_WELLS vdda xdut.xconv.xarray.va 0 idac_array_wells
-XSCALE_WELLS vdda 0 idac_scalemirror_wells
-XREF_WELLS vdda 0 idac_refmirror_wells
-XSHIFTER_WELLS vdda 0 idac_lshv_wells
-
+""" + MACRO_WELLS + """
 .control
 set num_threads=1
 option numdgt=7
 save i(vdda) i(vout)
-tran 0.2u 40u 0 0.5u
+tran 0.2u 40u 0 50n
 meas tran absent_idd avg i(vdda) from=38u to=40u
 meas tran absent_out avg i(vout) from=38u to=40u
 let absent_idd = -absent_idd

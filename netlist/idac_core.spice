@@ -27,8 +27,8 @@ XMT T NFB VDDA VDDA sg13_hv_pmos w=16u l=2u ; VSD 0.17 V at ss -40 C, keeps P an
 * series stops it while N1 is high, so neither a loop at rest nor one coming down from power-down
 * (T dragged low through the gates of M1 and M3) is fed. Both fade smoothly, so no step hands
 * the loop over, and the injection into N1 leaves I4/I6 = I2/I5 untouched.
-XSV SX N1 VDDA VDDA sg13_hv_pmos w=2u l=4u ; gate on N1, over 2 uA with N1 low at ss -40 C
-XSU N1 T SX SX sg13_hv_pmos w=200u l=0.5u ng=20 ; over 2 uA at VSG 0.7 V at ss -40 C, own well
+XSV SX N1 VDDA VDDA sg13_hv_pmos w=1u l=4u ; gate on N1, over 1 uA with N1 low at ss -40 C
+XSU N1 T SX SX sg13_hv_pmos w=100u l=0.5u ng=10 ; over 1 uA at VSG 0.7 V at ss -40 C, own well
 
 * COMPENSATION
 XCC N1 VDDA cap_cmim w=36.5u l=36.5u ; 2 pF dominant pole at N1
@@ -57,11 +57,7 @@ XPD3 I5A PD_A VSSA VSSA sg13_hv_nmos w=1u l=0.5u ; sink gate line low
 * through M3, and M4 and M6 some 17 nA each from N3 into O4 and O6, which the output stage holds
 * at VSSA. Half of that is their drain junctions. A switch in each drain, outside the loop's
 * gate-source sums, opens these paths in power-down, and D1, D4 and D6 float up to T and N3.
-* XPD5 is long, so it also limits M1's current (about 3 uA at ss, -40 C by hand estimate, against
-* I1 of at most 1.6 uA). Without the limit the loop has a second DC state with N1 near 0.75 V,
-* where MT is fully on and M1 carries its current with T a VSG above N1, too high for XSU. Limited,
-* M1 cannot hold T there.
-XPD5 D1 PDB_A VSSA VSSA sg13_hv_nmos w=1u l=20u ; M1 drain, current limit for start-up
+XPD5 D1 PDB_A VSSA VSSA sg13_hv_nmos w=1u l=0.5u ; M1 drain, under 2 mV at 1.6 uA
 XPD6 D4 PDB_A O4 VSSA sg13_hv_nmos w=2u l=0.5u ; M4 drain, about 3 mV at 1.6 uA at ss, 0.17 nA off at ff
 XPD7 D6 PDB_A O6 VSSA sg13_hv_nmos w=2u l=0.5u ; M6 drain, about 3 mV at 1.6 uA at ss, 0.17 nA off at ff
 

@@ -19,18 +19,18 @@ CASCODES = {
 NMOS_SWITCHES = {
     "XPD2": ("I2A", "PD_A", "VSSA", 1, 0.5, 1),
     "XPD3": ("I5A", "PD_A", "VSSA", 1, 0.5, 1),
-    "XPD5": ("D1", "PDB_A", "VSSA", 1, 20, 1),
+    "XPD5": ("D1", "PDB_A", "VSSA", 1, 0.5, 1),
     "XPD6": ("D4", "PDB_A", "O4", 2, 0.5, 1),
     "XPD7": ("D6", "PDB_A", "O6", 2, 0.5, 1),
 }
 PMOS_SMALL = {  # one finger each, sharing one n-well on VDDA
-    "XSV": ("SX", "N1", "VDDA", 2, 4, 1),
+    "XSV": ("SX", "N1", "VDDA", 1, 4, 1),
     "XPD1": ("N1", "PDB_A", "VDDA", 1, 0.5, 1),
     "XPD4": ("ISRC", "PDB_A", "VDDA", 1, 0.5, 1),
 }
 PMOS_FINGERED = {  # each in its own n-well tied to its source
     "XMT": ("T", "NFB", "VDDA", 16, 2, 2),
-    "XSU": ("N1", "T", "SX", 200, 0.5, 20),
+    "XSU": ("N1", "T", "SX", 100, 0.5, 10),
 }
 
 PORTS = ["VDDA", "VSSA", "I2A", "I5A", "ISRC", "O4", "O6", "VBP", "VBNC", "PD_A", "PDB_A",
@@ -329,7 +329,7 @@ def build():
     x = mirror_stack(x + 6.0, block_y, "I5A", "A5", "B5")
     x = nmos_group(x + 2.0, block_y + 2.0, CASCODES)
     x = nmos_group(x + 4.0, block_y + 2.0, NMOS_SWITCHES)
-    x = pmos_group(x + 10.5, block_y + 2.0, PMOS_SMALL)
+    x = pmos_group(x + 8.0, block_y + 2.0, PMOS_SMALL)
     for name, nets in PMOS_FINGERED.items():
         x = fingered_pmos(x + 8.0, block_y + 4.0, name, *nets)
     mim_capacitor(x + 12.0, block_y)

@@ -183,6 +183,12 @@ OUT at VDDA - 0.6 V (3.1 fC). There the testbench moves the core currents to the
 clamp release on, and the parking amplifiers cannot hold SUM against a 1 uA imbalance for the
 microsecond before the slow release edge closes the switch, so SUM's charge follows into OUT.
 
+Those two cases were mended in release 0.4 (the fifth attempt) by the sequence, not the stage:
+D now reaches the array a clock after the clamp release, so the core currents move only once
+the switch has closed, and `out_release` steps them a microsecond after the release to match.
+With the bias-phase tails added, all 27 cases meet 2 fC (at most 0.94 fC, at tt, code 63, OUT at
+0.5 V, in `signoff run signoff/idac_out.toml` on the final layout).
+
 ## Power-down current over the limit at the fast corner
 `idd` read 52.8 nA in power-down at ff, 3.6 V, 125 C against 50 nA (26.4 nA in release 0.1).
 An operating point of the power-down state with a 0 V source in each block's supply and in the
@@ -308,12 +314,20 @@ its switches were off, and the run stopped with 'timestep too small' at VA. VBP 
 in power-down, and the testbench's VDDA falls to 0.1 V over 5 us in place of 0 V within 1 us;
 with VBP low alone, or the fall to 0.1 V within 1 us, it still stopped.
 
-## Loop held in its low state by the larger sinks (fixed)
+## Loop with a second DC state at the slow corner (open)
 With 99 units the sinks draw up to 1.57 uA from N1. The stability testbench's operating point at
-the slow corner then settled in a second DC state (N1 0.7 V, T 1.55 V, P and Q near VSSA), where MT
-is fully on and M1 carries its current with T a VSG above N1, too close to VDDA for the injector
-XSU to conduct. XSU at twice the width left codes 0 and 31 in that state, and five times
-the width cured it in the schematic. The cure at the cause is M1's drain switch XPD5 made long
-(1/20), which limits M1's current (about 3 uA at ss, -40 C by hand estimate): M1 cannot then hold T
-down, and the schematic and extracted runs no longer find the state. XSU and XSV are twice as wide as before, and `stability` converges in
-its own analysis at tt, slow and fast (scratch runs on the final netlist).
+the slow corner settled in a second DC state (N1 0.7 V, T 1.55 V, P and Q near VSSA), where MT is
+fully on and M1 carries its current with T a VSG above N1, too high for the injector XSU to
+conduct. In scratch runs, XSU at twice the width left codes 0 and 31 in that state, five times the
+width cured it in the schematic, and M1's drain switch XPD5 made long (1/20), as a limit on M1's
+current, cured it in the schematic and the extracted core. None of them is kept: their effect on
+the other testbenches was not run at every corner. The startup testbench still leaves the state
+from both of its start states, and the stability and transfer testbenches start from a nodeset.
+It stands in signoff/pending.
+
+## Operating points lost on the start-up node SX
+From the default guess, gmin and source stepping failed at the slow corner in `transfer` and
+`stability`, and the transient fallback stopped. SX, between XSV and XSU, rests there on XSU's well
+junction of far below 1e-20 S once the testbenches hang the wells of the GDS. Replacing SX by VDDA
+in the well instance let gmin stepping complete (scratch run), and both testbenches now start
+from a nodeset with SX at VDDA.
