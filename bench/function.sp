@@ -53,7 +53,8 @@ Rd1 d1s d1 1k
 Rd0 d0s d0 1k
 
 * CHIP ROUTING AT THE LOGIC PINS
-Cpin_clk clk 0 0.2p
+* CLK has none here: in this testbench it drives only the sequencer's RTL, and the 0.2 ns corner
+* of 1 kOhm and 0.2 pF cost some 40 time steps at each clock edge.
 Cpin_pd pd 0 0.2p
 Cpin_d5 d5 0 0.2p
 Cpin_d4 d4 0 0.2p
@@ -88,7 +89,7 @@ Cls_outb ls_outb 0 0.3p
 .control
 set num_threads=1
 save i(vout) i(vmscale) v(ls_out) v(ls_outb)
-tran 0.2u 180u 0 20n
+tran 0.2u 180u 0 50n
 
 * SETTLED CODES
 * OUT positive when sourced, which is current into Vout

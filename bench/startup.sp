@@ -47,7 +47,8 @@ Vcode codes 0 {vdd_logic}
 Rcode codes code 1k
 
 * CHIP ROUTING AT THE LOGIC PINS
-Cpin_clk clk 0 0.2p
+* CLK has none here: in this testbench it drives only the sequencer's RTL, and the 0.2 ns corner
+* of 1 kOhm and 0.2 pF cost some 40 time steps at each clock edge.
 Cpin_pd pd 0 0.2p
 Cpin_code code 0 0.2p
 

@@ -46,50 +46,61 @@ Mode" (P. Vinodhini, C. Anandhan), section II.
 ## Results
 
 The datasheet is doc/datasheet.md, with its curves and the layouts. Every figure below comes
-from the clean-clone `.ci/run` of commit 217969f on 2026-12-25, which took 21.2 minutes of wall
-time and 152 CPU minutes on 8 cores. idac_core and idac_out are simulated from their extracted
-layouts (capacitance only), the other blocks from their schematics, and the transient
-testbenches run the sequencer's RTL. Verdicts: idac_core SIGNOFF PASS, idac_out SIGNOFF OPEN,
-idac SIGNOFF PASS. Corners: tt (3.3 V, 27 C), slow (ss, 2.2 V, -40 C, VDD 1.08 V), fast (ff,
-3.6 V, 125 C, VDD 1.32 V).
+from the clean-clone `.ci/run` of commit ca6f9cb on 2026-12-25, which took CI_WALL minutes of
+wall time and CI_CPU CPU minutes on 8 cores. idac_core and idac_out are simulated from their
+extracted layouts (capacitance only), the other blocks from their schematics, and the transient
+testbenches run the sequencer's RTL. Verdicts: idac_core SIGNOFF PASS, idac_out SIGNOFF PASS,
+idac SIGNOFF OPEN (wakeup_glitch, below). Corners: tt (3.3 V, 27 C), slow (ss, 2.2 V, -40 C,
+VDD 1.08 V), fast (ff, 3.6 V, 125 C, VDD 1.32 V).
 
 | row | bench | limit | tt | slow | fast |
 |---|---|---|---|---|---|
-| function_tt, function | function | 1 LSB | 0.024 LSB | 0.033 LSB | 0.021 LSB |
-| inl | transfer | 1 LSB | 0.092 LSB | 0.066 LSB | 0.087 LSB |
-| full_scale | transfer | 3 % | 0.41 % | 0.32 % | 0.57 % |
-| dnl_mismatch (30 samples) | transfer | 0.5 LSB | 0.239 LSB | | |
-| zero_sigma (30 samples) | transfer | 0.5 LSB | 0.227 LSB | | |
-| inl_low_scale (stretch, 100 nA, 125 C) | transfer | 1 LSB | 0.114 LSB | | |
-| wakeup (code 63) | wakeup | 25 us | 20.7 us | 19.9 us | 22.4 us |
-| wakeup_codes (7 codes x 3 OUT levels) | wakeup | 25 us | 21.1 us | 20.1 us | 22.8 us |
-| wakeup_glitch (7 codes x 3 OUT levels) | wakeup | 2 fC | 0 fC | 0 fC | 0 fC |
-| startup (both start states) | startup | 25 us | 20.7 us | 19.9 us | 22.3 us |
-| loop_stability | stability | 60 deg | 82.2 deg | 82.8 deg | 85.3 deg |
-| loop_step_overshoot | stability | 14.5 % | 0.22 % | 0 % | 2.23 % |
-| loop_step_ringing | stability | 1 % | 0.001 % | 0 % | 0.09 % |
-| idd_active | idd | 15 uA | 9.8 uA | | |
-| idd_powerdown | idd | 50 nA at fast | | | 45.8 nA |
-| vdd_absent_idd (project row) | startup | 50 nA | 10.4 nA | 6.7 nA | 46.2 nA |
-| vdd_absent_out (project row) | startup | 1.6 nA | 0.007 nA | 0.004 nA | 0.012 nA |
+| function_tt, function | function | 1 LSB | 0.032 LSB | 0.027 LSB | 0.040 LSB |
+| inl | transfer | 1 LSB | 0.120 LSB | 0.065 LSB | 0.124 LSB |
+| full_scale | transfer | 3 % | 0.73 % | 0.76 % | 0.61 % |
+| dnl_mismatch (30 samples) | transfer | 0.5 LSB | 0.307 LSB | | |
+| zero_sigma (30 samples) | transfer | 0.5 LSB | 0.292 LSB | | |
+| inl_low_scale (stretch, 100 nA, 125 C) | transfer | 1 LSB | 0.010 LSB | | |
+| wakeup (code 63) | wakeup | 25 us | 15.5 us | 15.1 us | 16.4 us |
+| wakeup_codes (8 codes x 3 OUT levels) | wakeup | 25 us | 15.8 us | 15.4 us | 17.1 us |
+| wakeup_worst (project row, 0.9 MHz, PD 22 ns after an edge, codes 0 and 63) | wakeup | 20 us | 17.6 us | 17.2 us | 18.9 us |
+| wakeup_glitch (8 codes x 3 OUT levels, at the pin) | wakeup | 2 fC | 3.49 fC (open) | 0.64 fC | 8.59 fC (open) |
+| wakeup_worst_glitch (project row) | wakeup | 2 fC | 0.51 fC | 0.47 fC | 0.53 fC |
+| wakeup_fast_clock_glitch (project row, 1.1 MHz, PD 18 ns before an edge) | wakeup | 2 fC | 0.51 fC | 0.47 fC | 0.53 fC |
+| startup (both start states) | startup | 25 us | 15.5 us | 15.1 us | 16.4 us |
+| loop_stability | stability | 60 deg | 82.5 deg | 83.1 deg | 85.4 deg |
+| loop_step_overshoot | stability | 14.5 % | 0.09 % | 0.01 % | 1.55 % |
+| loop_step_ringing | stability | 1 % | 0 % | 0.003 % | 0.02 % |
+| idd_active | idd | 15 uA | 12.4 uA | | |
+| idd_powerdown, idd_powerdown_target (every well) | idd | 50 nA, 40 nA at fast | | | 29.5 nA |
+| vdd_absent_idd, vdd_absent_idd_target (project rows) | startup | 50 nA, 40 nA | 7.1 nA | 4.7 nA | 29.8 nA |
+| vdd_absent_out (project row) | startup | 1.6 nA | 0.007 nA | 0.004 nA | 0.011 nA |
 | shifter_worst_pair (project row) | function | 200 ns | 29.4 ns | 29.2 ns | 32.5 ns |
-| model_full_scale | model | 1 % | 0.015 % | 0.002 % | 0.009 % |
-| model_fs_error (project row) | model | 3 % | 0.25 % | 0.18 % | 0.33 % |
+| model_full_scale | model | 1 % | 0.0007 % | 0.015 % | 0.005 % |
+| model_code_error (project row, codes 1, 31, 32, 62) | model | 0.1 LSB | 0.028 LSB | 0.009 LSB | 0.032 LSB |
+| model_fs_error (project row) | model | 3 % | 0.47 % | 0.53 % | 0.27 % |
 | logic_bench, logic_reset | logic | 0 | 0, 0 | | |
-| flow_setup, flow_hold, flow_route | flow | at least 0 ns, at least 0 ns, 0 | 599.6 ns, 0.122 ns, 0 | | |
-| core_error (idac_core alone) | core_transfer | 0.25 LSB | 0.009 LSB | 0.008 LSB | 0.16 LSB |
-| out_error (idac_out alone) | out_transfer | 0.25 LSB | 0.014 LSB | 0.007 LSB | 0.038 LSB |
-| out_release_glitch (idac_out alone) | out_release | 2 fC | 8.6 fC worst (open) | 0.63 fC | 0.58 fC |
+| flow_setup, flow_hold, flow_route | flow | at least 0 ns, at least 0 ns, 0 | 599.3 ns, 0.097 ns, 0 | | |
+| core_error (idac_core alone) | core_transfer | 0.25 LSB | 0.015 LSB | 0.017 LSB | 0.117 LSB |
+| out_error (idac_out alone) | out_transfer | 0.25 LSB | 0.014 LSB | 0.007 LSB | 0.043 LSB |
+| out_release_glitch (idac_out alone) | out_release | 2 fC | 0.89 fC | 0.65 fC | 0.58 fC |
 
-The four planted faults are caught: fault_circuit_block by inl, fault_circuit_output by
-model_fs_error, fault_logic by logic_bench and fault_layout by the LVS of idac_core.
+FAULTS_LINE
 
-The mismatch rows run at tt, over all 30 samples. The output stage alone misses 2 fC in two of
-its 27 cases, at tt with the core currents stepped at the clamp release, while the macro's
-wake-up glitch is 0 fC in all 63; that row stands with its attempts in `signoff/pending`. The
-layouts are in doc/layout_idac_core.png and doc/layout_idac_out.png, the crossings of the ranges
-in doc/crossings.md, the matching budget in doc/matching.md and the model's records in
-doc/model_records.md.
+The mismatch rows run at tt, over all 30 samples. wakeup_glitch misses 2 fC at one case of its
+72, code 32 with OUT at 0.5 V, at tt and fast (3.49 and 8.59 fC); every other case, and every case
+of the worst-phase and fast-clock rows, stays within 0.64 fC. It stands with its cause and
+attempts in `signoff/pending`, beside a second DC state of the loop at the slow corner. The
+wakeup_worst row has 6% of margin at the fast corner. The layouts are in doc/layout_idac_core.png
+and doc/layout_idac_out.png, the crossings of the ranges in doc/crossings.md, the matching budget
+in doc/matching.md and the model's records in doc/model_records.md.
+
+## CPU
+
+Each run is one ngspice process on one thread. CPU minutes a run are the wall time of the run's
+folder in the same CI run, with 8 runs at a time on 8 cores.
+
+CPU_TABLE
 
 ## Pins
 

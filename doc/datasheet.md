@@ -51,62 +51,64 @@ transmission gate.
 
 ## Electrical characteristics
 
-The figures come from the clean-clone CI run of commit 217969f on 2026-12-25, with Iscale and
+The figures come from the clean-clone CI run of commit ca6f9cb on 2026-12-25, with Iscale and
 IREF at 1 uA through 1 MOhm and OUT held through 10 kOhm with 10 pF. idac_core and idac_out are
 simulated from their extracted layouts (capacitance only), the other analog blocks from their
 schematics, and the sequencer as its RTL. Corners: tt (3.3 V, 27 C, VDD 1.2 V), slow (ss, 2.2 V,
 -40 C, VDD 1.08 V) and fast (ff, 3.6 V, 125 C, VDD 1.32 V). The mismatch figures come from 30
-fixed-seed samples at tt.
+fixed-seed samples at tt. Every n-well junction is counted in the supply currents, from the GDS
+for the drawn blocks and from estimated outlines for the others.
 
 | parameter | condition | tt | slow | fast | limit |
 |---|---|---|---|---|---|
-| INL | every code, OUT at 0.5 V, VDDA/2 and VDDA - 0.6 V | 0.092 LSB | 0.066 LSB | 0.087 LSB | 1 LSB |
-| INL | Iscale 100 nA, 125 C | 0.114 LSB | | | 1 LSB (stretch) |
-| DNL | worst of 30 mismatch samples | 0.239 LSB | | | 0.5 LSB |
-| zero error sigma | 30 mismatch samples, OUT at VDDA/2 | 0.227 LSB | | | 0.5 LSB |
-| full-scale error | against ISCALE | 0.41 % | 0.32 % | 0.57 % | 3 % |
-| full-scale error | Iscale 100 nA, 125 C | 7.1 % low | | | none (3 % at 1 uA) |
-| settled code error | codes stepped through the pins after wake-up | 0.024 LSB | 0.033 LSB | 0.021 LSB | 1 LSB |
-| supply current | active, worst of codes 0 and 63 | 9.8 uA | | | 15 uA |
-| supply current | power-down | | | 45.8 nA | 50 nA |
-| supply current | VDD absent, PD low | 10.4 nA | 6.7 nA | 46.2 nA | 50 nA |
-| OUT leakage | VDD absent | 0.007 nA | 0.004 nA | 0.012 nA | 1.6 nA |
-| loop phase margin | codes 0, 31 and 63 | 82.2 deg | 82.8 deg | 85.3 deg | 60 deg |
-| loop step overshoot | 20 nA into N1, codes 0 and 63 | 0.22 % | 0 % | 2.2 % | 14.5 % |
+| INL | every code, OUT at 0.5 V, VDDA/2 and VDDA - 0.6 V | 0.120 LSB | 0.065 LSB | 0.124 LSB | 1 LSB |
+| INL | Iscale 100 nA, 125 C | 0.010 LSB | | | 1 LSB (stretch) |
+| DNL | worst of 30 mismatch samples | 0.307 LSB | | | 0.5 LSB |
+| zero error sigma | 30 mismatch samples, OUT at VDDA/2 | 0.292 LSB | | | 0.5 LSB |
+| full-scale error | against ISCALE | 0.73 % | 0.76 % | 0.61 % | 3 % |
+| settled code error | codes stepped through the pins after wake-up | 0.032 LSB | 0.027 LSB | 0.040 LSB | 1 LSB |
+| supply current | active, worst of codes 0 and 63 | 12.4 uA | | | 15 uA |
+| supply current | power-down | | | 29.5 nA | 50 nA |
+| supply current | VDD absent, PD low | 7.1 nA | 4.7 nA | 29.8 nA | 50 nA |
+| OUT leakage | VDD absent | 0.007 nA | 0.004 nA | 0.011 nA | 1.6 nA |
+| loop phase margin | codes 0, 31 and 63 | 82.5 deg | 83.1 deg | 85.4 deg | 60 deg |
+| loop step overshoot | 20 nA into N1, codes 0 and 63 | 0.09 % | 0.01 % | 1.6 % | 14.5 % |
 
-At Iscale 100 nA and 125 C the n-well junctions of the loop devices leak a few nA, which the
-full scale loses (7.1 % at tt, with 0.114 LSB of INL); the specification's 3 % holds at the
-1 uA scale current of its testbench. doc/model_records.md shows the same from the model at
-0.1, 0.3 and 1 uA.
+The full scale at Iscale 100 nA and 125 C was not in this run's rows; the transfer testbench at
+that point gave 6.3 % low at the fast corner in a scratch run (`signoff sim signoff/idac.toml
+transfer --corner fast`), because the n-well junctions of the loop leak a few nA there.
+doc/model_records.md shows the same from the model at 0.1, 0.3 and 1 uA.
 
 The Verilog-A model (model/idac.va) takes its parameters from runs of the blocks at each corner.
-Its full scale agrees with the transistors' at codes 0 and 63 within 0.015 % at tt, 0.002 %
-at slow and 0.009 % at fast, and its own full-scale error is 0.33 % at worst (CI run of
-commit 217969f). doc/model_records.md holds every code at three scale currents and temperatures,
-from the model.
+Its full scale agrees with the transistors' at codes 0 and 63 within 0.0007 % at tt, 0.015 % at
+slow and 0.005 % at fast, its output at codes 1, 31, 32 and 62 within 0.032 LSB at worst, and its
+own full-scale error is 0.53 % at worst (CI run of commit ca6f9cb).
 
 ## Power-down and wake-up
 
-In power-down every NMOS gate line is pulled to VSSA, every PMOS gate line to VDDA, IREF and
-ISCALE are shunted to VSSA, and OUT is disconnected. PD clears the sequencer asynchronously.
-When PD falls, BIAS_EN is asserted two clocks later. The array is then held at code 31 for 12
-clocks while the loop and the bias lines settle, and two small followers park the summing node
-at OUT's level. In the 14th clock the sequencer applies D and releases the clamp together, and
-the release edges of the output switch are current-starved (about 3 V/us), so the switch charge
-leaves as a current inside the glitch band.
+In power-down every NMOS gate line and the array's gate line VBP are pulled to VSSA, the other
+PMOS gate lines to VDDA, the array's supply VA is cut from VDDA and pulled low, IREF and ISCALE are
+shunted to VSSA, and OUT is disconnected. PD clears the sequencer asynchronously.
+
+BIAS_EN follows PD at once. PD also passes through two flip-flops, and from the second rising edge
+of CLK after PD falls the sequencer counts 9 clocks to the clamp release and one more to applying
+D, so the clamp opens at the 11th edge and D reaches the array at the 12th. Until then the array
+holds the midscale code on D's side of zero (31, or 32 for D of 32 and above), and two small
+followers, with extra tail current until the release, park the summing node at OUT's level. The
+release edges of the output switch are current-starved (about 3 V/us), so the switch charge leaves
+as a current inside the glitch band, and OUT carries the held code's half LSB, which lies between
+zero and the final value, for the clock before D.
 
 | parameter | condition | tt | slow | fast | limit |
 |---|---|---|---|---|---|
-| wake-up | code 63, PD falling to OUT within 0.5 LSB | 20.7 us | 19.9 us | 22.4 us | 25 us |
-| wake-up | codes 63, 1, 8, 31, 32, 55, 62 at three OUT levels | 21.1 us | 20.1 us | 22.8 us | 25 us |
-| glitch charge | outside 0 to the final value, widened by 0.5 LSB | 0 fC | 0 fC | 0 fC | 2 fC |
-| start-up | VDDA ramp from 0.1 V with PD high, both loop states | 20.7 us | 19.9 us | 22.3 us | 25 us |
+| wake-up | code 63, PD falling to OUT within 0.5 LSB | 15.5 us | 15.1 us | 16.4 us | 25 us |
+| wake-up | codes 0, 1, 8, 31, 32, 55, 62, 63 at three OUT levels | 15.8 us | 15.4 us | 17.1 us | 25 us |
+| wake-up, worst case | 0.9 MHz, PD 22 ns after a CLK edge, codes 0 and 63 | 17.6 us | 17.2 us | 18.9 us | 20 us (design target) |
+| glitch charge | at the pin, outside 0 to the final value widened by 0.5 LSB, every case but one | 0.51 fC | 0.64 fC | 0.53 fC | 2 fC |
+| glitch charge | code 32, OUT at 0.5 V (open) | 3.49 fC | 0.64 fC | 8.59 fC | 2 fC |
+| start-up | VDDA ramp from 0.1 V with PD high, both loop states | 15.5 us | 15.1 us | 16.4 us | 25 us |
 
-A code change after wake-up settles within 0.5 LSB in 7.7 us at tt, 6.9 us at slow and 9.4 us
-at fast for the full-scale steps 0 to 63, 63 to 1 and 1 to 62, with OUT at VDDA/2 (scratch runs
-of the function testbench with OUT written out, on the files of commit 84e7da8, before that
-testbench carried the n-well junctions). Code 0 comes
-within 0.5 LSB 21.5, 20.6 and 23.6 us after PD falls in the same runs.
+The wake-up times hold for a clock of 0.9 to 1.1 MHz at Iscale = 1 uA.
 
 D is not registered. After wake-up it passes straight to the array, so no setup or hold time to
 CLK applies and a stopped clock does not freeze the code. With VDD absent the level shifters put
@@ -125,24 +127,24 @@ the macro in power-down.
 ![Loop gain](datasheet_loop.png)
 
 The plots are drawn by `make datasheet` (scripts/plot_datasheet.py) from the data of a signoff run
-of signoff/idac.toml. The ones here come from the CI run of commit 217969f.
+of signoff/idac.toml. The ones here come from the CI run of commit ca6f9cb.
 
 ## Sequencer
 
 The sequencer passes its self-checking Icarus testbench and reset test with no failure and no
 unknown output. The stock OpenROAD flow of the kit places and routes it at 1 MHz with a 5% derate
-with 599.6 ns of setup slack, 0.122 ns of hold slack and 0 routing
-violations (CI run of commit 217969f, flow/README.md).
+with 599.3 ns of setup slack, 0.097 ns of hold slack and 0 routing
+violations (CI run of commit ca6f9cb, flow/README.md).
 
 ## Layout
 
 Sizes as the layout scripts print them and areas as signoff reports them, in the CI run of
-commit 217969f.
+commit ca6f9cb.
 
 | block | size | area |
 |---|---|---|
 | idac_core | 472.0 x 98.8 um | 47789 um2 |
-| idac_out | 347.0 x 124.0 um | 43980 um2 |
+| idac_out | 387.8 x 124.0 um | 49120 um2 |
 
 Each loop device is two halves, each in its own n-well tied to that device's source, in one
 common-centroid row with a dummy at each end. The mirrors are interdigitated with dummies, a
@@ -156,7 +158,8 @@ DRC clean and match their schematics in LVS.
 
 ## Open items
 
-The output stage alone misses its 2 fC project row at two of 27 cases in its own testbench (tt,
-code 63 at VDDA/2 and code 0 at VDDA - 0.6 V), where the testbench steps the core currents at the
-clamp release. It is listed with its attempts in signoff/pending; the macro's own wake-up glitch
-is 0 fC in all 63 cases.
+The wake-up glitch misses 2 fC for code 32 with OUT at 0.5 V (3.49 fC at tt, 8.59 fC at fast):
+once the output switch conducts, the NMOS parking follower, which covers the top of the OUT
+range, sources about 30 nA into OUT until its tail turns off. At the slow corner the loop also
+has a second DC state, which the start-up leaves in both start states of the startup testbench.
+Both are listed with their attempts in signoff/pending.

@@ -42,18 +42,13 @@ bench `flow` runs it once, because no ngspice corner bears on it.
 
 ## Results
 
-The figures come from the bench `flow` in the clean-clone CI run of commit 217969f, and an
-earlier `signoff sim` of the same script gave the same three.
+The figures come from the bench `flow` in the clean-clone CI run of commit ca6f9cb.
 
 | Figure | Value |
 |---|---|
-| setup_slack_ns | 599.57 |
-| hold_slack_ns | 0.122 |
+| setup_slack_ns | 599.3 |
+| hold_slack_ns | 0.097 |
 | route_violations | 0 |
 
-The design has 45 cells (6 flip-flops, 3 clock buffers, 15 port buffers). The worst setup path
-runs from D to CODE through the release mux, so its slack is the 600 ns left between the input
-and output budgets. The worst register-to-register setup slack is 999 ns. The worst hold slack is
-between the two synchroniser stages at the fast corner, and repair left it alone because it
-already exceeds the margin. The run took 1.5 minutes of wall time and 2.2 CPU minutes,
-45 s of it in detailed routing.
+The worst setup path in the flow's final report runs from D[5] to CODE[5], so its slack is the
+600 ns left between the input and output budgets.
