@@ -111,7 +111,7 @@ def plot_wakeup(spec):
     for corner, label in CORNERS.items():
         rows = columns(spec / "wakeup" / corner / "wakeup.dat", 1)
         axis.plot([1e6 * row[0] for row in rows], [row[1] / lsb for row in rows], label=label)
-    axis.set_xlabel("time (us); PD falls at 3 us")
+    axis.set_xlabel("time (us); PD falls at 1 us")
     axis.set_ylabel("Iout (LSB)")
     axis.set_title("Wake-up at code 63, OUT at VDDA/2, 1 MHz clock")
     axis.grid(True, alpha=0.3)

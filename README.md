@@ -46,7 +46,7 @@ Mode" (P. Vinodhini, C. Anandhan), section II.
 ## Results
 
 The datasheet is doc/datasheet.md, with its curves and the layouts. Every figure below comes
-from the clean-clone `.ci/run` of commit ca6f9cb on 2026-12-25, which took CI_WALL minutes of
+from the clean-clone `.ci/run` of commit 55e21bf on 2026-12-25, which took CI_WALL minutes of
 wall time and CI_CPU CPU minutes on 8 cores. idac_core and idac_out are simulated from their
 extracted layouts (capacitance only), the other blocks from their schematics, and the transient
 testbenches run the sequencer's RTL. Verdicts: idac_core SIGNOFF PASS, idac_out SIGNOFF PASS,
@@ -67,7 +67,7 @@ VDD 1.08 V), fast (ff, 3.6 V, 125 C, VDD 1.32 V).
 | wakeup_glitch (8 codes x 3 OUT levels, at the pin) | wakeup | 2 fC | 3.49 fC (open) | 0.64 fC | 8.59 fC (open) |
 | wakeup_worst_glitch (project row) | wakeup | 2 fC | 0.51 fC | 0.47 fC | 0.53 fC |
 | wakeup_fast_clock_glitch (project row, 1.1 MHz, PD 18 ns before an edge) | wakeup | 2 fC | 0.51 fC | 0.47 fC | 0.53 fC |
-| startup (both start states) | startup | 25 us | 15.5 us | 15.1 us | 16.4 us |
+| startup (both start states) | startup | 25 us | 15.4 us | 15.1 us | 16.4 us |
 | loop_stability | stability | 60 deg | 82.5 deg | 83.1 deg | 85.4 deg |
 | loop_step_overshoot | stability | 14.5 % | 0.09 % | 0.01 % | 1.55 % |
 | loop_step_ringing | stability | 1 % | 0 % | 0.003 % | 0.02 % |
@@ -85,7 +85,9 @@ VDD 1.08 V), fast (ff, 3.6 V, 125 C, VDD 1.32 V).
 | out_error (idac_out alone) | out_transfer | 0.25 LSB | 0.014 LSB | 0.007 LSB | 0.043 LSB |
 | out_release_glitch (idac_out alone) | out_release | 2 fC | 0.89 fC | 0.65 fC | 0.58 fC |
 
-FAULTS_LINE
+The six planted faults are caught: fault_circuit_block by inl, fault_circuit_output by
+full_scale (it moves the model's own full-scale error to 9.6 % at tt too, in a scratch run), fault_model_code by model_code_error, fault_logic by logic_bench, fault_layout by
+the LVS of idac_core and fault_layout_order by tests/test_layout_centroid.py.
 
 The mismatch rows run at tt, over all 30 samples. wakeup_glitch misses 2 fC at one case of its
 72, code 32 with OUT at 0.5 V, at tt and fast (3.49 and 8.59 fC); every other case, and every case

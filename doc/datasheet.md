@@ -51,7 +51,7 @@ transmission gate.
 
 ## Electrical characteristics
 
-The figures come from the clean-clone CI run of commit ca6f9cb on 2026-12-25, with Iscale and
+The figures come from the clean-clone CI run of commit 55e21bf on 2026-12-25, with Iscale and
 IREF at 1 uA through 1 MOhm and OUT held through 10 kOhm with 10 pF. idac_core and idac_out are
 simulated from their extracted layouts (capacitance only), the other analog blocks from their
 schematics, and the sequencer as its RTL. Corners: tt (3.3 V, 27 C, VDD 1.2 V), slow (ss, 2.2 V,
@@ -82,7 +82,7 @@ doc/model_records.md shows the same from the model at 0.1, 0.3 and 1 uA.
 The Verilog-A model (model/idac.va) takes its parameters from runs of the blocks at each corner.
 Its full scale agrees with the transistors' at codes 0 and 63 within 0.0007 % at tt, 0.015 % at
 slow and 0.005 % at fast, its output at codes 1, 31, 32 and 62 within 0.032 LSB at worst, and its
-own full-scale error is 0.53 % at worst (CI run of commit ca6f9cb).
+own full-scale error is 0.53 % at worst (CI run of commit 55e21bf).
 
 ## Power-down and wake-up
 
@@ -106,7 +106,7 @@ zero and the final value, for the clock before D.
 | wake-up, worst case | 0.9 MHz, PD 22 ns after a CLK edge, codes 0 and 63 | 17.6 us | 17.2 us | 18.9 us | 20 us (design target) |
 | glitch charge | at the pin, outside 0 to the final value widened by 0.5 LSB, every case but one | 0.51 fC | 0.64 fC | 0.53 fC | 2 fC |
 | glitch charge | code 32, OUT at 0.5 V (open) | 3.49 fC | 0.64 fC | 8.59 fC | 2 fC |
-| start-up | VDDA ramp from 0.1 V with PD high, both loop states | 15.5 us | 15.1 us | 16.4 us | 25 us |
+| start-up | VDDA ramp from 0.1 V with PD high, both loop states | 15.4 us | 15.1 us | 16.4 us | 25 us |
 
 The wake-up times hold for a clock of 0.9 to 1.1 MHz at Iscale = 1 uA.
 
@@ -127,19 +127,19 @@ the macro in power-down.
 ![Loop gain](datasheet_loop.png)
 
 The plots are drawn by `make datasheet` (scripts/plot_datasheet.py) from the data of a signoff run
-of signoff/idac.toml. The ones here come from the CI run of commit ca6f9cb.
+of signoff/idac.toml. The ones here come from the CI run of commit 55e21bf.
 
 ## Sequencer
 
 The sequencer passes its self-checking Icarus testbench and reset test with no failure and no
 unknown output. The stock OpenROAD flow of the kit places and routes it at 1 MHz with a 5% derate
 with 599.3 ns of setup slack, 0.097 ns of hold slack and 0 routing
-violations (CI run of commit ca6f9cb, flow/README.md).
+violations (CI run of commit 55e21bf, flow/README.md).
 
 ## Layout
 
 Sizes as the layout scripts print them and areas as signoff reports them, in the CI run of
-commit ca6f9cb.
+commit 55e21bf.
 
 | block | size | area |
 |---|---|---|
