@@ -46,8 +46,11 @@ Mode" (P. Vinodhini, C. Anandhan), section II.
 ## Results
 
 The datasheet is doc/datasheet.md, with its curves and the layouts. Every figure below comes
-from the clean-clone `.ci/run` of commit 55e21bf on 2026-12-25, which took CI_WALL minutes of
-wall time and CI_CPU CPU minutes on 8 cores. idac_core and idac_out are simulated from their
+from the rows of the clean-clone `.ci/run` of commit 55e21bf on 2026-12-25. That run was stopped
+in its fault phase, where the fault_circuit_output of the time left the model testbench's
+transistor sweep unconverged at the slow corner; the next commit moved that fault onto the
+full_scale row. Its three configurations' rows took 16.6 minutes of the idac run and 132 CPU
+minutes of testbench runs (table below). idac_core and idac_out are simulated from their
 extracted layouts (capacitance only), the other blocks from their schematics, and the transient
 testbenches run the sequencer's RTL. Verdicts: idac_core SIGNOFF PASS, idac_out SIGNOFF PASS,
 idac SIGNOFF OPEN (wakeup_glitch, below). Corners: tt (3.3 V, 27 C), slow (ss, 2.2 V, -40 C,
@@ -102,7 +105,28 @@ in doc/matching.md and the model's records in doc/model_records.md.
 Each run is one ngspice process on one thread. CPU minutes a run are the wall time of the run's
 folder in the same CI run, with 8 runs at a time on 8 cores.
 
-CPU_TABLE
+| bench | runs | CPU minutes a run | CPU minutes |
+|---|---|---|---|
+| wakeup | 111 | 0.61 | 67.6 |
+| transfer (3 corners, 30 samples, low scale) | 34 | 0.89 | 30.3 |
+| startup | 3 | 3.72 | 11.2 |
+| stability | 3 | 2.19 | 6.6 |
+| function | 3 | 2.10 | 6.3 |
+| model | 3 | 1.71 | 5.1 |
+| out_release | 27 | 0.08 | 2.2 |
+| idd | 2 | 0.71 | 1.4 |
+| flow | 1 | 1.39 | 1.4 |
+| out_transfer, core_transfer, logic | 7 | under 0.05 | 0.2 |
+| total of the testbench runs | 194 | | 132.3 |
+
+These are the runs of the three configurations' rows in the clean-clone `.ci/run` of commit
+55e21bf. The planted faults rerun their rows on top (inl and full_scale at three corners each,
+model_code_error at three, logic_bench once), and DRC, LVS and extraction of the two drawn blocks,
+pytest and the builds take the rest. A wake-up run took 1.38 CPU minutes in release 0.3: its
+clock edges and the 0.2 ns corner of the clock pin set most of its 150 to 200 time points a
+microsecond. The clock now stops after the edge that applies D, the clock pin carries no routing
+capacitance in the sequencer testbenches, PD falls at 1 us and the run ends at 26 us, which gives
+72 time points a microsecond with the same figures (scratch runs at fast, code 0, before and after).
 
 ## Pins
 
@@ -123,8 +147,11 @@ and bits that change at different times pass through intermediate codes for the 
 
 ## Power-down and wake-up
 
-In power-down every NMOS gate line is pulled to VSSA, every PMOS gate line to VDDA, IREF and
-ISCALE are shunted to VSSA, and OUT is disconnected. PD clears the sequencer asynchronously.
+In power-down every NMOS gate line and the array's gate line VBP are pulled to VSSA, the other
+PMOS gate lines to VDDA, the array's supply VA is cut from VDDA and pulled low, the drains of M1, M4
+and M6 are opened, IREF and ISCALE are shunted to VSSA, and OUT is disconnected. PD clears the
+sequencer asynchronously.
+
 BIAS_EN follows PD at once, so the bias lines and the loop start as PD falls. PD also passes
 through two flip-flops, and from the second rising edge of CLK the sequencer counts 9 clocks to
 the clamp release and a tenth to applying D, so the clamp opens at the 11th edge after PD falls
@@ -135,7 +162,7 @@ release switches off. The release edges are current-starved (about 3 V/us), so t
 leaves as a current inside the glitch band, and OUT carries the half LSB of the held code, which
 lies between zero and the final value, for the clock before D arrives.
 
-At 1.1 MHz the bias gets at least 9.1 us before the clamp opens; at 0.9 MHz with PD falling just
+At 1.1 MHz the bias gets at least 9.1 us before the clamp opens. At 0.9 MHz with PD falling just
 after an edge, D arrives 13.3 us after PD.
 
 With VDD absent the level shifters come up with OUT low, so BIAS_EN reads low and the macro is in
