@@ -46,11 +46,9 @@ Mode" (P. Vinodhini, C. Anandhan), section II.
 ## Results
 
 The datasheet is doc/datasheet.md, with its curves and the layouts. Every figure below comes
-from the rows of the clean-clone `.ci/run` of commit 55e21bf on 2026-12-25. That run was stopped
-in its fault phase, where the fault_circuit_output of the time left the model testbench's
-transistor sweep unconverged at the slow corner; the next commit moved that fault onto the
-full_scale row. Its three configurations' rows took 16.6 minutes of the idac run and 132 CPU
-minutes of testbench runs (table below). idac_core and idac_out are simulated from their
+from the clean-clone `.ci/run` of commit 74223b9 on 2026-12-25, which exited 0 in 16.9 minutes
+of wall time and 117 CPU minutes on 8 cores. The rows of commit 55e21bf, whose testbenches are the
+same, gave the same figures. idac_core and idac_out are simulated from their
 extracted layouts (capacitance only), the other blocks from their schematics, and the transient
 testbenches run the sequencer's RTL. Verdicts: idac_core SIGNOFF PASS, idac_out SIGNOFF PASS,
 idac SIGNOFF OPEN (wakeup_glitch, below). Corners: tt (3.3 V, 27 C), slow (ss, 2.2 V, -40 C,
@@ -107,20 +105,20 @@ folder in the same CI run, with 8 runs at a time on 8 cores.
 
 | bench | runs | CPU minutes a run | CPU minutes |
 |---|---|---|---|
-| wakeup | 111 | 0.61 | 67.6 |
-| transfer (3 corners, 30 samples, low scale) | 34 | 0.89 | 30.3 |
-| startup | 3 | 3.72 | 11.2 |
-| stability | 3 | 2.19 | 6.6 |
-| function | 3 | 2.10 | 6.3 |
-| model | 3 | 1.71 | 5.1 |
-| out_release | 27 | 0.08 | 2.2 |
-| idd | 2 | 0.71 | 1.4 |
-| flow | 1 | 1.39 | 1.4 |
+| wakeup | 111 | 0.54 | 60.5 |
+| transfer (3 corners, 30 samples, low scale) | 34 | 0.68 | 23.2 |
+| startup | 3 | 2.84 | 8.5 |
+| function | 3 | 1.59 | 4.8 |
+| stability | 3 | 1.58 | 4.8 |
+| model | 3 | 1.26 | 3.8 |
+| out_release | 27 | 0.06 | 1.7 |
+| idd | 2 | 0.58 | 1.2 |
+| flow | 1 | 0.79 | 0.8 |
 | out_transfer, core_transfer, logic | 7 | under 0.05 | 0.2 |
-| total of the testbench runs | 194 | | 132.3 |
+| total of the testbench runs | 194 | | 109.3 |
 
 These are the runs of the three configurations' rows in the clean-clone `.ci/run` of commit
-55e21bf. The planted faults rerun their rows on top (inl and full_scale at three corners each,
+74223b9. The planted faults rerun their rows on top (inl and full_scale at three corners each,
 model_code_error at three, logic_bench once), and DRC, LVS and extraction of the two drawn blocks,
 pytest and the builds take the rest. A wake-up run took 1.38 CPU minutes in release 0.3: its
 clock edges and the 0.2 ns corner of the clock pin set most of its 150 to 200 time points a

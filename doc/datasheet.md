@@ -51,7 +51,7 @@ transmission gate.
 
 ## Electrical characteristics
 
-The figures come from the clean-clone CI run of commit 55e21bf on 2026-12-25, with Iscale and
+The figures come from the clean-clone CI run of commit 74223b9 on 2026-12-25, with Iscale and
 IREF at 1 uA through 1 MOhm and OUT held through 10 kOhm with 10 pF. idac_core and idac_out are
 simulated from their extracted layouts (capacitance only), the other analog blocks from their
 schematics, and the sequencer as its RTL. Corners: tt (3.3 V, 27 C, VDD 1.2 V), slow (ss, 2.2 V,
@@ -82,7 +82,7 @@ doc/model_records.md shows the same from the model at 0.1, 0.3 and 1 uA.
 The Verilog-A model (model/idac.va) takes its parameters from runs of the blocks at each corner.
 Its full scale agrees with the transistors' at codes 0 and 63 within 0.0007 % at tt, 0.015 % at
 slow and 0.005 % at fast, its output at codes 1, 31, 32 and 62 within 0.032 LSB at worst, and its
-own full-scale error is 0.53 % at worst (CI run of commit 55e21bf).
+own full-scale error is 0.53 % at worst (CI run of commit 74223b9).
 
 ## Power-down and wake-up
 
@@ -127,19 +127,19 @@ the macro in power-down.
 ![Loop gain](datasheet_loop.png)
 
 The plots are drawn by `make datasheet` (scripts/plot_datasheet.py) from the data of a signoff run
-of signoff/idac.toml. The ones here come from the CI run of commit 55e21bf.
+of signoff/idac.toml. The ones here come from the CI run of commit 74223b9.
 
 ## Sequencer
 
 The sequencer passes its self-checking Icarus testbench and reset test with no failure and no
 unknown output. The stock OpenROAD flow of the kit places and routes it at 1 MHz with a 5% derate
 with 599.3 ns of setup slack, 0.097 ns of hold slack and 0 routing
-violations (CI run of commit 55e21bf, flow/README.md).
+violations (CI run of commit 74223b9, flow/README.md).
 
 ## Layout
 
 Sizes as the layout scripts print them and areas as signoff reports them, in the CI run of
-commit 55e21bf.
+commit 74223b9.
 
 | block | size | area |
 |---|---|---|

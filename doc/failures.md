@@ -187,7 +187,7 @@ Those two cases were mended in release 0.4 (the fifth attempt) by the sequence, 
 D now reaches the array a clock after the clamp release, so the core currents move only once
 the switch has closed, and `out_release` steps them a microsecond after the release to match.
 With the bias-phase tails added, all 27 cases meet 2 fC (at most 0.89 fC, at tt, code 63, OUT at
-0.5 V, in the clean-clone CI run of commit 55e21bf).
+0.5 V, in the clean-clone CI run of commit 74223b9).
 
 ## Power-down current over the limit at the fast corner
 `idd` read 52.8 nA in power-down at ff, 3.6 V, 125 C against 50 nA (26.4 nA in release 0.1).

@@ -25,7 +25,7 @@ of release 0.3, against the specification's 0.5 LSB.
 |---|---|---|---|
 | `signoff sim signoff/idac_core.toml core_transfer --corner tt --samples 30` (extracted core, 2026-12-24, 4.5 standing units) | loop devices and sink mirrors | 0.21 LSB | sigma of core_zero_lsb 0.207 LSB |
 | `transfer` at tt, 30 samples, clean-clone CI run of commit f46418b (4.5 standing units) | the whole converter | 0.24 LSB | 0.227 LSB |
-| `transfer` at tt, 30 samples, clean-clone CI run of commit 55e21bf (18 standing units) | the whole converter | 0.34 LSB | 0.292 LSB |
+| `transfer` at tt, 30 samples, clean-clone CI run of commit 74223b9 (18 standing units) | the whole converter | 0.34 LSB | 0.292 LSB |
 
 The whole converter lies 14% below the analysis in this run, within the scatter of a 30-sample
 estimate. The worst DNL of the same 30 samples is 0.307 LSB, against 0.239 LSB with the 1/20 array

@@ -42,7 +42,7 @@ bench `flow` runs it once, because no ngspice corner bears on it.
 
 ## Results
 
-The figures come from the bench `flow` in the clean-clone CI run of commit 55e21bf.
+The figures come from the bench `flow` in the clean-clone CI run of commit 74223b9.
 
 | Figure | Value |
 |---|---|
