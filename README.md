@@ -96,7 +96,8 @@ of the worst-phase and fast-clock rows, stays within 0.64 fC. It stands with its
 attempts in `signoff/pending`, beside a second DC state of the loop at the slow corner. The
 wakeup_worst row has 6% of margin at the fast corner. The layouts are in doc/layout_idac_core.png
 and doc/layout_idac_out.png, the crossings of the ranges in doc/crossings.md, the matching budget
-in doc/matching.md and the model's records in doc/model_records.md.
+in doc/matching.md and the model's records in doc/model_records.md (run on the circuit of release
+0.3 and not rerun for this release).
 
 ## CPU
 
