@@ -94,7 +94,8 @@ XPD1 O6 PD_A VSSA VSSA sg13_hv_nmos w=1u l=0.5u ; sink gate line low
 XPD2 O4 PD_A VSSA VSSA sg13_hv_nmos w=1u l=0.5u ; turnaround gate line low
 * G4 is held low, not high. After power-down the diode then lifts it to within a threshold of
 * VDDA as soon as VBPCO opens the cascodes, and the turnaround only has to pull it down the last
-* few hundred mV, so the source follows the I6 sink by half a microsecond less. The cascodes are
+* few hundred mV, so the source follows the I6 sink by half a microsecond less (schematic run at
+* the slow corner). The cascodes are
 * off in power-down, so the source mirror draws only their leakage.
 XPD3 G4 PD_A VSSA VSSA sg13_hv_nmos w=1u l=0.5u ; source gate line low
 .ends idac_out

@@ -23,7 +23,7 @@ XNIC6 IREF VBNC NIN VSSA sg13_hv_nmos w=2u l=2u
 * ARRAY GATE BIAS
 * 11/7 IREF into a replica of 99 units, so each unit carries IREF/63. The replica has the unit's W/L
 * at a tenth of its length, so its gate adds little to VBP, and the whole IREF-sized current slews
-* the 1440 um2 of array gates after power-down. Its short channel moves u by a few percent, which
+* the 990 um2 of array gates after power-down. Its short channel moves u by a few percent, which
 * the transfer does not see.
 XNPB0 NP IREF VSSA VSSA sg13_hv_nmos w=1u l=10u ; IREF/7 each
 XNPB1 NP IREF VSSA VSSA sg13_hv_nmos w=1u l=10u
@@ -75,7 +75,6 @@ XPDI IREF PD_A VSSA VSSA sg13_hv_nmos w=1u l=1u ; shunts IREF and the NMOS gates
 XPDN VBNC PD_A VSSA VSSA sg13_hv_nmos w=1u l=1u
 * VBP is pulled low, not high: the array's units sit on VA, which power-down pulls low too, so they
 * are off either way, and a VBP that fell with VDDA dragged VA below VSSA through the units' gates.
-* From below, the replica diode also lifts VBP faster after power-down than IREF could pull it down.
 XPDP VBP PD_A VSSA VSSA sg13_hv_nmos w=1u l=1u ; L=1u keeps the off leakage low
 XPDQ VBPC PDB_A VDDA VDDA sg13_hv_pmos w=1u l=1u
 XPDR VBPCO PDB_A VDDA VDDA sg13_hv_pmos w=1u l=1u

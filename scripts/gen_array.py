@@ -9,7 +9,7 @@ OUTPUT = Path(__file__).resolve().parent.parent / "netlist" / "idac_array.spice"
 UNIT = """\
 .subckt idac_array_unit VDDA VBP VBPC OUTA OUTB
 XBOT MID VBP VDDA VDDA sg13_hv_pmos w=0.7u l=14u ; moderate inversion at 15.9 nA, 1.7% sigma from 10 um2, light on VBP
-XCASA OUTA VBPC MID VDDA sg13_hv_pmos w=0.5u l=8u ; narrow drain for low leakage at 125 C, 4 um2 for the half split
+XCASA OUTA VBPC MID VDDA sg13_hv_pmos w=0.5u l=8u ; narrow drain for low leakage at 125 C
 XCASB OUTB VBPC MID VDDA sg13_hv_pmos w=0.5u l=8u ; twin of XCASA
 .ends idac_array_unit
 """

@@ -331,3 +331,17 @@ From the default guess, gmin and source stepping failed at the slow corner in `t
 junction of far below 1e-20 S once the testbenches hang the wells of the GDS. Replacing SX by VDDA
 in the well instance let gmin stepping complete (scratch run), and both testbenches now start
 from a nodeset with SX at VDDA.
+
+## Model testbench lost at the slow corner (fixed)
+The model testbench's deck with VDD absent lost the timestep at ss, -40 C, first on the n-well
+junctions and then on the compliance diode of IREF while VDDA was still low (`signoff sim
+signoff/idac.toml model --corner slow`, scratch runs). It now has the startup testbench's
+tolerances, gear integration, a 50 ns step limit and no compliance diodes, and converges.
+
+## Planted fault that stopped the model testbench (fixed)
+fault_circuit_output first changed the scale mirror's ratio and was caught by model_fs_error. On
+that faulted circuit, whether 8:11 or 7:12, the model testbench's transistor sweep at the slow
+corner ran for more than 20 CPU minutes without converging, and the fault could catch nothing
+there (clean-clone CI runs of commits 270259d and 55e21bf). The 7:12 fault is now held to the
+full_scale row, which its transfer sweep fails at every corner (8.5 to 9.9 %); the model's own
+full-scale error still moves with it (9.6 % at tt, scratch run).
