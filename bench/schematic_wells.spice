@@ -26,7 +26,15 @@ XW1 VDDA SUB ddnwpsub ab=1200p pb=140u
 
 * LEVEL SHIFTERS
 * The five VDDA PMOS of each of the eight shifters in one well along the row: 8 x 12 um x 14 um.
-* The input inverter's PMOS sits in a well on VDD, which the logic supply carries.
-.subckt idac_lshv_wells VDDA SUB
+* The input inverter's PMOS of each sits in a well of 3 um x 3 um on VDD.
+.subckt idac_lshv_wells VDDA VDD SUB
 XW1 VDDA SUB ddnwpsub ab=1344p pb=220u
+XW2 VDD SUB ddnwpsub ab=72p pb=96u
 .ends idac_lshv_wells
+
+* SEQUENCER
+* 33 cells in four rows of 30 um, each row with a well 2 um high along it.
+.subckt idac_seq_wells VDD SUB
+XW1 VDD SUB ddnwpsub ab=240p pb=256u
+.ends idac_seq_wells
+

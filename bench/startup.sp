@@ -91,13 +91,13 @@ XOUT_WELLS vdda 0 idac_out_wells
 XARRAY_WELLS vdda xdut.xanalog.xconv.xarray.va 0 idac_array_wells
 XSCALE_WELLS vdda 0 idac_scalemirror_wells
 XREF_WELLS vdda 0 idac_refmirror_wells
-XSHIFTER_WELLS vdda 0 idac_lshv_wells
+XSHIFTER_WELLS vdda vdd 0 idac_lshv_wells
 XCORE_WELLS_ABSENT xabsent.xconv.xcore.t xabsent.xconv.n1 xabsent.xconv.isrc vdda_absent xabsent.xconv.xcore.sx 0 idac_core_wells
 XOUT_WELLS_ABSENT vdda_absent 0 idac_out_wells
 XARRAY_WELLS_ABSENT vdda_absent xabsent.xconv.xarray.va 0 idac_array_wells
 XSCALE_WELLS_ABSENT vdda_absent 0 idac_scalemirror_wells
 XREF_WELLS_ABSENT vdda_absent 0 idac_refmirror_wells
-XSHIFTER_WELLS_ABSENT vdda_absent 0 idac_lshv_wells
+XSHIFTER_WELLS_ABSENT vdda_absent vdd_absent 0 idac_lshv_wells
 
 .control
 set num_threads=1

@@ -42,7 +42,7 @@ XOUT_WELLS vdda 0 idac_out_wells
 XARRAY_WELLS vdda xdut.xconv.xarray.va 0 idac_array_wells
 XSCALE_WELLS vdda 0 idac_scalemirror_wells
 XREF_WELLS vdda 0 idac_refmirror_wells
-XSHIFTER_WELLS vdda 0 idac_lshv_wells
+XSHIFTER_WELLS vdda vdd 0 idac_lshv_wells
 """
 
 
