@@ -38,3 +38,8 @@ XW2 VDD SUB ddnwpsub ab=72p pb=96u
 XW1 VDD SUB ddnwpsub ab=240p pb=256u
 .ends idac_seq_wells
 
+* SEQUENCER SUPPLY SWITCH
+* The header and the nine small PMOS in one well on VDD: 14 um x 6 um.
+.subckt idac_seqswitch_wells VDD SUB
+XW1 VDD SUB ddnwpsub ab=84p pb=40u
+.ends idac_seqswitch_wells

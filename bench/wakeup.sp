@@ -4,6 +4,8 @@ meanzero_idac wakeup, OUT after power-down is released, one code and OUT level a
 .include ../netlist/idac_analog.spice
 .include ../netlist/idac_converter.spice
 .param vdd=3.3 vdd_logic=1.2 iscale=1u code=63 outlevel=1 clk_mhz=1 pd_phase=0.5
+* Logic level for the control block
+.csparam vlogic={vdd_logic}
 .param vout={(outlevel == 0)*0.5 + (outlevel == 1)*vdd/2 + (outlevel == 2)*(vdd - 0.6)}
 
 .option abstol=1e-10 vntol=1e-5 method=gear rshunt=1e12
@@ -27,8 +29,9 @@ Rscale scalesrc scalepin 1meg
 Vmscale scalepin iscale 0
 
 * CLOCK AND POWER-DOWN
-* PD falls at 1 us, pd_phase of a clock period before a rising edge: 0.98 makes the synchroniser
-* wait a whole period for its first edge, and 0.02 gives the bias the least time before release.
+* PD falls at 1 us, pd_phase of a clock period before a rising edge. The sequencer's reset lets go
+* 67 to 286 ns after PD, so 1.05 at 0.9 MHz makes the synchroniser wait a whole period for its
+* first edge, and 0.34 at 1.1 MHz gives the bias the least time before release.
 * The clock runs from the first edge after PD falls to the one after the edge that applies D (the
 * 12th), since CLK is needed only for wake-up. Each edge costs some 55 time steps, and nothing
 * analog loads the clock here but its pin.
@@ -84,7 +87,7 @@ XOUT_WELLS vdda 0 idac_out_wells
 
 .control
 set num_threads=1
-save i(vpin) i(vmscale) v(codeval) v(pin) v(xdut.clamp) v(xdut.xanalog.xconv.xout.sum)
+save i(vpin) i(vmscale) v(codeval) v(pin) v(xdut.clamp) v(xdut.xanalog.xconv.xout.sum) v(xdut.pd_seq) v(xdut.vdd_seq)
 tran 0.2u 26u 0 50n
 wrdata wakeup.dat i(vpin)
 
@@ -129,11 +132,19 @@ let sum_out_mv = (sum_at_release - out_at_release)*1e3
 let release_us = release*1e6
 let points_per_us = length(time)/26
 
+* SEQUENCER SUPPLY AND RESET AFTER PD FALLS
+let rail_high = (v(xdut.vdd_seq) gt 0.9*vlogic) and (time gt 1u)
+let reset_low = (v(xdut.pd_seq) lt 0.5*vlogic) and (time gt 1u)
+let rail_up = vecmin(time + 1 - rail_high)
+let reset_free = vecmin(time + 1 - reset_low)
+let rail_ns = (rail_up - 1u)*1e9
+let reset_ns = (reset_free - 1u)*1e9
+
 * A final value more than 1 LSB plus the 3% full-scale allowance from the ideal voids the figures.
 let void = off_lsb gt 1.95
 let settle_us = settle*1e6 + 1000*void
 let glitch_fc = glitch_fc + 1000*void
 print settle_us glitch_fc glitch_lsb off_lsb
-print release_us sum_out_mv points_per_us
+print release_us sum_out_mv points_per_us rail_ns reset_ns
 .endc
 .end

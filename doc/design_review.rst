@@ -329,3 +329,8 @@ belong to the quarter range of release 0.5 and are not in this table.
        edge. The larger sink current leaves the loop a second DC state at the slow corner, an
        open item in ``signoff/pending``.
      - ``wakeup_worst``, ``wakeup_fast_clock_glitch``, ``startup`` (both start states).
+   * - 27
+     - The sequencer's 1.2 V cells leak 0.93 uA from VDD in power-down at the fast corner, unseen by a VDDA-only testbench.
+     - high
+     - idac_seqswitch cuts their supply, stretches the reset and holds the clamp.
+     - ``idd_powerdown``, with VDD counted.

@@ -3,14 +3,14 @@
 * SEQUENCER SUPPLY
 * The kit's 1.2 V cells leak some 28 nA each at ff and 125 C, so the sequencer's supply is cut in
 * power-down. Every device here is a thick-oxide one and leaks far less.
-XMP_HEAD VDD_SEQ PD VDD VDD sg13_hv_pmos w=10u l=0.45u ; 50 uA at 1.08 V ss cold, 0.8 nA off at 1.32 V ff hot
+XMP_HEAD VDD_SEQ PD VDD VDD sg13_hv_pmos w=16u l=0.45u ; 80 uA at 1.08 V ss cold, 1.3 nA off at 1.32 V ff hot
 XMN_EMPTY VDD_SEQ PD VSS VSS sg13_hv_nmos w=0.5u l=4u ; holds the cut rail at VSS, slow enough that the reset lands first
-XC_RAIL VDD_SEQ VSS cap_cmim w=20u l=20u ; 0.6 pF, holds the rail within tens of mV through a clock edge
+XC_RAIL VDD_SEQ VSS cap_cmim w=30u l=30u ; 1.4 pF, against 0.12 pF of shifter gates when all six code bits switch
 
 * RESET STRETCH
 * The sequencer's cells come up in any state as their rail rises, so its reset PD_SEQ lets go only
 * after the rail is up. DELAY charges from VDD_SEQ itself and can't rise ahead of it.
-XMP_DELAY DELAY PD VDD_SEQ VDD sg13_hv_pmos w=0.5u l=5u ; about 10 times the rail's rise at each corner
+XMP_DELAY DELAY PD VDD_SEQ VDD sg13_hv_pmos w=0.5u l=7u ; about 10 times the rail's rise at each corner
 XMN_DELAY DELAY PD VSS VSS sg13_hv_nmos w=1u l=0.45u ; empties DELAY within a few ns as PD rises
 XC_DELAY DELAY VSS cap_cmim w=5u l=5u ; 38 fF
 XMP_STAGE1 STAGE1 DELAY VDD VDD sg13_hv_pmos w=1u l=0.45u

@@ -28,6 +28,7 @@ Mode" (P. Vinodhini, C. Anandhan), section II.
  ISCALE --> idac_scalemirror ------------------ISRC-------------> idac_core
  D[5:0] --> idac_seq (31 or 32 while clamped) --> idac_lshv x6 --CODE_A/CODEB_A--> idac_array
  PD, CLK -> idac_seq --BIAS_EN, CLAMP--> idac_lshv x2 --> power-down and release switches
+ PD ------> idac_seqswitch --VDD_SEQ, PD_SEQ--> idac_seq, and CLAMP on to its shifter while PD_SEQ is high
 ```
 
 | block | file | function |
@@ -39,9 +40,10 @@ Mode" (P. Vinodhini, C. Anandhan), section II.
 | idac_out | netlist/idac_out.spice | cascoded sink and source mirrors meeting at one node, starved release edges, parking followers with extra tail current while clamped, one transmission gate to OUT; drawn by scripts/layout_idac_out.py |
 | idac_lshv | netlist/idac_lshv.spice | VDD to VDDA level shifter with a defined state while VDD is absent |
 | idac_seq | rtl/idac_seq.sv | wake-up sequencer, synthesised to kit cells by scripts/synth_seq.tcl for the macro netlist |
+| idac_seqswitch | netlist/idac_seqswitch.spice | thick-oxide header that cuts the sequencer's VDD in power-down, reset stretch that holds the sequencer cleared until its supply is up, clamp isolation gate |
 | idac_converter | netlist/idac_converter.spice | every analog block but the level shifters |
 | idac_analog | netlist/idac_analog.spice | idac_converter and the eight level shifters |
-| idac_top | netlist/idac_top.spice | idac_analog and idac_seq |
+| idac_top | netlist/idac_top.spice | idac_analog, idac_seq and idac_seqswitch |
 
 ## Results
 
@@ -137,7 +139,7 @@ capacitance in the sequencer testbenches, PD falls at 1 us and the run ends at 2
 | ISCALE | 0.1 to 1 uA sunk | scale current, sets the full scale |
 | D[5:0] | VDD logic | code, offset binary, not registered |
 | PD | VDD logic | power-down when high; must be high while VDD or VDDA ramps |
-| CLK | VDD logic, 1 MHz (0.9 to 1.1 MHz) | sequencer clock, needed only for wake-up |
+| CLK | VDD logic, 1 MHz (0.9 to 1.1 MHz) | sequencer clock, needed only for wake-up; may run or stop while PD is high |
 | OUT | 0.5 V to VDDA - 0.6 V | output current, positive when sourced |
 
 D is not registered. After wake-up it passes straight to the array, so no setup or hold time to
@@ -148,21 +150,28 @@ and bits that change at different times pass through intermediate codes for the 
 
 In power-down every NMOS gate line and the array's gate line VBP are pulled to VSSA, the other
 PMOS gate lines to VDDA, the array's supply VA is cut from VDDA and pulled low, the drains of M1, M4
-and M6 are opened, IREF and ISCALE are shunted to VSSA, and OUT is disconnected. PD clears the
-sequencer asynchronously.
+and M6 are opened, IREF and ISCALE are shunted to VSSA, and OUT is disconnected.
 
-BIAS_EN follows PD at once, so the bias lines and the loop start as PD falls. PD also passes
-through two flip-flops, and from the second rising edge of CLK the sequencer counts 9 clocks to
-the clamp release and a tenth to applying D, so the clamp opens at the 11th edge after PD falls
-and D reaches the array at the 12th. Until then the array holds the midscale code on D's side of
+The sequencer's cells are the kit's 1.2 V cells, which leak some 28 nA each at ff and 125 C, so
+in power-down idac_seqswitch cuts their supply VDD_SEQ from VDD with a thick-oxide PMOS header and
+holds it at VSS. The sequencer's outputs then sit at VSS, which the shifters read as bias off and
+code 0, and an isolation gate on VDD holds the clamp channel clamped. CLK may run in power-down,
+because it only drives gates of the unpowered cells. As PD falls the header lifts VDD_SEQ within
+6 to 24 ns, and the sequencer's reset PD_SEQ, which clears it asynchronously, lets go 67 to 286 ns
+after PD (tt 109 ns), once the rail is up, since flip-flops powering up come up in any state.
+
+BIAS_EN follows PD_SEQ at once, so the bias lines and the loop start as the reset lets go. PD_SEQ
+also passes through two flip-flops, and from the second rising edge of CLK the sequencer counts
+9 clocks to the clamp release and a tenth to applying D, so the clamp opens at the 11th edge
+after the reset lets go and D reaches the array at the 12th. Until then the array holds the midscale code on D's side of
 zero (31, or 32 when D is 32 or above). The output stage's two currents meet at one node, which
 two small followers park at OUT's level while the clamp is on, with extra tail current that the
 release switches off. The release edges are current-starved (about 3 V/us), so the switch charge
 leaves as a current inside the glitch band, and OUT carries the half LSB of the held code, which
 lies between zero and the final value, for the clock before D arrives.
 
-At 1.1 MHz the bias gets at least 9.1 us before the clamp opens. At 0.9 MHz with PD falling just
-after an edge, D arrives 13.3 us after PD.
+At 1.1 MHz the bias gets at least 9.1 us before the clamp opens. At 0.9 MHz with the reset
+letting go just after an edge, D arrives at most 13.6 us after PD.
 
 With VDD absent the level shifters come up with OUT low, so BIAS_EN reads low and the macro is in
 power-down. The clamp channel then reads released, but OUT stays disconnected, because the

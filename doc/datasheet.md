@@ -17,6 +17,7 @@ the two array currents, so the full scale follows ISCALE and the reference curre
  ISCALE --> idac_scalemirror ------------------ISRC-------------> idac_core
  D[5:0] --> idac_seq (31 or 32 while clamped) --> idac_lshv x6 --CODE_A/CODEB_A--> idac_array
  PD, CLK -> idac_seq --BIAS_EN, CLAMP--> idac_lshv x2 --> power-down and release switches
+ PD ------> idac_seqswitch --VDD_SEQ, PD_SEQ--> idac_seq, and CLAMP on to its shifter while PD_SEQ is high
 ```
 
 The array steers D + 18 units to I2 and 81 - D units to I5, the scale mirror feeds
@@ -34,7 +35,7 @@ transmission gate.
 | ISCALE | 0.1 to 1 uA sunk | scale current, sets the full scale |
 | D[5:0] | VDD logic | code, offset binary, not registered |
 | PD | VDD logic | power-down when high; must be high while VDD or VDDA ramps |
-| CLK | VDD logic, 1 MHz (0.9 to 1.1 MHz) | sequencer clock, needed only for wake-up |
+| CLK | VDD logic, 1 MHz (0.9 to 1.1 MHz) | sequencer clock, needed only for wake-up; may run or stop while PD is high |
 | OUT | 0.5 V to VDDA - 0.6 V | output current, positive when sourced |
 
 ## Operating conditions

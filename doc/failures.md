@@ -345,3 +345,26 @@ corner ran for more than 20 CPU minutes without converging, and the fault could 
 there (clean-clone CI runs of commits 270259d and 55e21bf). The 7:12 fault is now held to the
 full_scale row, which its transfer sweep fails at every corner (8.5 to 9.9 %); the model's own
 full-scale error still moves with it (9.6 % at tt, scratch run).
+
+## Sequencer leakage in power-down (fixed)
+The idd testbench measured VDDA alone with the sequencer as its RTL, and read 29.5 nA in
+power-down at the fast corner. With idac_seq as its synthesised netlist on the kit's cells and
+VDD counted, a scratch run of the new testbench (`signoff sim signoff/idac.toml idd --corner
+fast`) gave 1355 nA there with CLK running, 1326 nA of it from VDD, because six flip-flops and 27
+gates of 1.2 V cells leak some 28 nA each at ff and 125 C. The sequencer now sits on VDD_SEQ,
+which idac_seqswitch cuts from VDD in power-down with a thick-oxide header and holds at VSS. Its
+outputs then sit at VSS, so a stretched reset holds it cleared until the rail is up, and an
+isolation gate keeps the clamp channel clamped. The same scratch run on the mended circuit gave
+32.3 nA, 3.3 nA of it from VDD.
+
+## Wake-up of the transistor sequencer lost in ngspice
+The idd testbench first woke the synthesised sequencer in a transient. Each variant stopped with
+'timestep too small' at some corner (scratch runs): at tt at 11.6 us while the flip-flops counted
+(before the supply switch), at slow as VDD_SEQ rose, at every corner when the testbench loaded the
+count into the slave latches through B sources, and at tt at 31.5 us with the clock running
+after a load at the operating point. An operating point of the whole macro awake, with the count
+at 10 or at 8 held by .ic, failed gmin and source stepping at every corner. The testbench now
+takes power-down from the whole macro, which stays in power-down with CLK running, and the
+active current from idac_analog with its bias and clamp channels driven by the testbench and its
+code from an awake transistor sequencer with its switch and CLK stopped. With CLK running there
+the fast run gave 13.67 uA against 13.31 uA with CLK stopped, and the tt run stopped.
