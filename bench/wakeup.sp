@@ -30,7 +30,7 @@ Vmscale scalepin iscale 0
 
 * CLOCK AND POWER-DOWN
 * PD falls at 1 us, pd_phase of a clock period before a rising edge. The sequencer's reset lets go
-* 67 to 286 ns after PD, so 1.05 at 0.9 MHz makes the synchroniser wait a whole period for its
+* 65 to 277 ns after PD, so 1.05 at 0.9 MHz makes the synchroniser wait a whole period for its
 * first edge, and 0.34 at 1.1 MHz gives the bias the least time before release.
 * The clock runs from the first edge after PD falls to the one after the edge that applies D (the
 * 12th), since CLK is needed only for wake-up. Each edge costs some 55 time steps, and nothing

@@ -48,13 +48,13 @@ Mode" (P. Vinodhini, C. Anandhan), section II.
 ## Results
 
 The datasheet is doc/datasheet.md, with its curves and the layouts. Every figure below comes
-from the clean-clone `.ci/run` of commit 74223b9 on 2026-12-25, which exited 0 in 16.9 minutes
-of wall time and 117 CPU minutes on 8 cores. The rows of commit 55e21bf, whose testbenches are the
-same, gave the same figures. idac_core and idac_out are simulated from their
-extracted layouts (capacitance only), the other blocks from their schematics, and the transient
-testbenches run the sequencer's RTL. Verdicts: idac_core SIGNOFF PASS, idac_out SIGNOFF PASS,
-idac SIGNOFF OPEN (wakeup_glitch, below). Corners: tt (3.3 V, 27 C), slow (ss, 2.2 V, -40 C,
-VDD 1.08 V), fast (ff, 3.6 V, 125 C, VDD 1.32 V).
+from the clean-clone `.ci/run` of commit 64d3588 on 2026-12-25, which exited 0 in 23 minutes of
+wall time on 8 cores. idac_core and idac_out are simulated from their extracted layouts
+(capacitance only), the other analog blocks from their schematics. The transient testbenches run
+the sequencer's RTL, and the idd testbench its synthesised netlist on the kit's cells. Verdicts:
+idac_core SIGNOFF PASS, idac_out SIGNOFF PASS, idac SIGNOFF OPEN (wakeup_glitch, below). Corners:
+tt (3.3 V, 27 C, VDD 1.2 V), slow (ss, 2.2 V, -40 C, VDD 1.08 V), fast (ff, 3.6 V, 125 C, VDD
+1.32 V).
 
 | row | bench | limit | tt | slow | fast |
 |---|---|---|---|---|---|
@@ -66,16 +66,16 @@ VDD 1.08 V), fast (ff, 3.6 V, 125 C, VDD 1.32 V).
 | inl_low_scale (stretch, 100 nA, 125 C) | transfer | 1 LSB | 0.010 LSB | | |
 | wakeup (code 63) | wakeup | 25 us | 15.5 us | 15.1 us | 16.4 us |
 | wakeup_codes (8 codes x 3 OUT levels) | wakeup | 25 us | 15.8 us | 15.4 us | 17.1 us |
-| wakeup_worst (project row, 0.9 MHz, PD 22 ns after an edge, codes 0 and 63) | wakeup | 20 us | 17.6 us | 17.2 us | 18.9 us |
-| wakeup_glitch (8 codes x 3 OUT levels, at the pin) | wakeup | 2 fC | 3.49 fC (open) | 0.64 fC | 8.59 fC (open) |
-| wakeup_worst_glitch (project row) | wakeup | 2 fC | 0.51 fC | 0.47 fC | 0.53 fC |
-| wakeup_fast_clock_glitch (project row, 1.1 MHz, PD 18 ns before an edge) | wakeup | 2 fC | 0.51 fC | 0.47 fC | 0.53 fC |
+| wakeup_worst (project row, 0.9 MHz, PD 56 ns before an edge that the reset still holds off, codes 0 and 63) | wakeup | 20 us | 17.7 us | 17.2 us | 19.0 us |
+| wakeup_glitch (8 codes x 3 OUT levels, at the pin) | wakeup | 2 fC | 3.54 fC (open) | 0.63 fC | 8.58 fC (open) |
+| wakeup_worst_glitch (project row) | wakeup | 2 fC | 0.53 fC | 0.47 fC | 0.52 fC |
+| wakeup_fast_clock_glitch (project row, 1.1 MHz, PD 309 ns before an edge) | wakeup | 2 fC | 0.53 fC | 0.46 fC | 0.52 fC |
 | startup (both start states) | startup | 25 us | 15.4 us | 15.1 us | 16.4 us |
 | loop_stability | stability | 60 deg | 82.5 deg | 83.1 deg | 85.4 deg |
 | loop_step_overshoot | stability | 14.5 % | 0.09 % | 0.01 % | 1.55 % |
 | loop_step_ringing | stability | 1 % | 0 % | 0.003 % | 0.02 % |
-| idd_active | idd | 15 uA | 12.4 uA | | |
-| idd_powerdown, idd_powerdown_target (every well) | idd | 50 nA, 40 nA at fast | | | 29.5 nA |
+| idd_active (VDDA and VDD, VDD share 0.006 uA) | idd | 15 uA | 12.4 uA | | |
+| idd_powerdown, idd_powerdown_target (VDDA and VDD, every well, CLK running, VDD share 3.3 nA) | idd | 50 nA, 40 nA at fast | | | 32.3 nA |
 | vdd_absent_idd, vdd_absent_idd_target (project rows) | startup | 50 nA, 40 nA | 7.1 nA | 4.7 nA | 29.8 nA |
 | vdd_absent_out (project row) | startup | 1.6 nA | 0.007 nA | 0.004 nA | 0.011 nA |
 | shifter_worst_pair (project row) | function | 200 ns | 29.4 ns | 29.2 ns | 32.5 ns |
@@ -93,10 +93,13 @@ full_scale (it moves the model's own full-scale error to 9.6 % at tt too, in a s
 the LVS of idac_core and fault_layout_order by tests/test_layout_centroid.py.
 
 The mismatch rows run at tt, over all 30 samples. wakeup_glitch misses 2 fC at one case of its
-72, code 32 with OUT at 0.5 V, at tt and fast (3.49 and 8.59 fC); every other case, and every case
-of the worst-phase and fast-clock rows, stays within 0.64 fC. It stands with its cause and
-attempts in `signoff/pending`, beside a second DC state of the loop at the slow corner. The
-wakeup_worst row has 6% of margin at the fast corner. The layouts are in doc/layout_idac_core.png
+72, code 32 with OUT at 0.5 V, at tt and fast (3.54 and 8.58 fC). The next worst is code 32 with
+OUT at VDDA/2 at fast (1.91 fC), and every other case, and every case of the worst-phase and
+fast-clock rows, stays within 0.90 fC. It stands with its cause and attempts in
+`signoff/pending`, beside a second DC state of the loop at the slow corner. The wakeup_worst row
+has 5% of margin at the fast corner (18.99 us, 18.9 us before the supply switch, whose reset
+stretch adds 65 ns there). In power-down the idd testbench reads 7.1 nA at tt (0.14 nA from VDD),
+and awake at fast 13.3 uA (1.10 uA from VDD, the sequencer's cells). The layouts are in doc/layout_idac_core.png
 and doc/layout_idac_out.png, the crossings of the ranges in doc/crossings.md, the matching budget
 in doc/matching.md and the model's records in doc/model_records.md (run on the circuit of release
 0.3 and not rerun for this release).
@@ -108,26 +111,24 @@ folder in the same CI run, with 8 runs at a time on 8 cores.
 
 | bench | runs | CPU minutes a run | CPU minutes |
 |---|---|---|---|
-| wakeup | 111 | 0.54 | 60.5 |
-| transfer (3 corners, 30 samples, low scale) | 34 | 0.68 | 23.2 |
-| startup | 3 | 2.84 | 8.5 |
-| function | 3 | 1.59 | 4.8 |
-| stability | 3 | 1.58 | 4.8 |
-| model | 3 | 1.26 | 3.8 |
-| out_release | 27 | 0.06 | 1.7 |
-| idd | 2 | 0.58 | 1.2 |
-| flow | 1 | 0.79 | 0.8 |
-| out_transfer, core_transfer, logic | 7 | under 0.05 | 0.2 |
-| total of the testbench runs | 194 | | 109.3 |
+| wakeup | 111 | 0.68 | 75.5 |
+| transfer (3 corners, 30 samples, low scale) | 34 | 0.97 | 33.1 |
+| startup | 3 | 4.02 | 12.1 |
+| function | 3 | 2.55 | 7.7 |
+| idd | 2 | 3.26 | 6.5 |
+| stability | 3 | 2.15 | 6.4 |
+| total of the deck runs | 156 | | 141.3 |
 
-These are the runs of the three configurations' rows in the clean-clone `.ci/run` of commit
-74223b9. The planted faults rerun their rows on top (inl and full_scale at three corners each,
-model_code_error at three, logic_bench once), and DRC, LVS and extraction of the two drawn blocks,
-pytest and the builds take the rest. A wake-up run took 1.38 CPU minutes in release 0.3: its
-clock edges and the 0.2 ns corner of the clock pin set most of its 150 to 200 time points a
-microsecond. The clock now stops after the edge that applies D, the clock pin carries no routing
-capacitance in the sequencer testbenches, PD falls at 1 us and the run ends at 26 us, which gives
-72 time points a microsecond with the same figures (scratch runs at fast, code 0, before and after).
+These are the deck runs of signoff/idac.toml in the clean-clone `.ci/run` of commit 64d3588. The
+command benches (model, logic, flow), the runs of idac_core and idac_out, the planted faults'
+reruns of their rows, DRC, LVS and extraction of the two drawn blocks, pytest and the builds take
+the rest. The same measure gave 0.54 CPU minutes a wake-up run and 109 CPU minutes for all
+testbench runs in the CI run of commit 74223b9, before the supply switch. The idd testbench now
+simulates two sequencers on the kit's cells and two macros, and takes 3.3 CPU minutes a run
+against 0.6. A wake-up run took 1.38 CPU minutes in release 0.3: its clock edges and the 0.2 ns
+corner of the clock pin set most of its 150 to 200 time points a microsecond. The clock now stops
+after the edge that applies D, the clock pin carries no routing capacitance in the sequencer
+testbenches, PD falls at 1 us and the run ends at 26 us.
 
 ## Pins
 
@@ -157,8 +158,9 @@ in power-down idac_seqswitch cuts their supply VDD_SEQ from VDD with a thick-oxi
 holds it at VSS. The sequencer's outputs then sit at VSS, which the shifters read as bias off and
 code 0, and an isolation gate on VDD holds the clamp channel clamped. CLK may run in power-down,
 because it only drives gates of the unpowered cells. As PD falls the header lifts VDD_SEQ within
-6 to 24 ns, and the sequencer's reset PD_SEQ, which clears it asynchronously, lets go 67 to 286 ns
-after PD (tt 109 ns), once the rail is up, since flip-flops powering up come up in any state.
+7 to 22 ns, and the sequencer's reset PD_SEQ, which clears it asynchronously, lets go 65 to 277 ns
+after PD (tt 106 ns, wakeup testbench in the CI run of commit 64d3588), once the rail is up,
+since flip-flops powering up come up in any state.
 
 BIAS_EN follows PD_SEQ at once, so the bias lines and the loop start as the reset lets go. PD_SEQ
 also passes through two flip-flops, and from the second rising edge of CLK the sequencer counts
@@ -183,7 +185,13 @@ The testbenches are plain ngspice decks in bench/, run by `signoff` at the corne
 signoff/idac.limits.toml. The transient testbenches (function, wakeup, startup) run the
 sequencer's RTL inside ngspice through the d_cosim code model with Icarus, while every analog
 block stays transistors: ngspice 45 loses the timestep on the kit's flip-flops after a rejected
-step. The macro netlist idac_top keeps the sequencer synthesised to the kit's cells.
+step. The macro netlist idac_top keeps the sequencer synthesised to the kit's cells, and the idd
+testbench simulates those cells, because their VDD current is part of the supply current. It holds
+one whole macro in power-down with CLK running, and takes the active current from idac_analog
+with its bias and clamp channels driven by the testbench and its code from an awake transistor
+sequencer with its supply switch and CLK held low. The macro's operating point converges only
+from power-down, and every wake-up of the transistor sequencer that we tried stopped ngspice at
+some corner (doc/failures.md).
 idac_core and idac_out are simulated from their extracted layouts in every testbench. The
 n-well junctions, which neither the device model nor the extraction holds, are added in every
 testbench of the macro from the kit's diode model: for the drawn blocks from their GDS by

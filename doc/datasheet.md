@@ -52,10 +52,11 @@ transmission gate.
 
 ## Electrical characteristics
 
-The figures come from the clean-clone CI run of commit 74223b9 on 2026-12-25, with Iscale and
+The figures come from the clean-clone CI run of commit 64d3588 on 2026-12-25, with Iscale and
 IREF at 1 uA through 1 MOhm and OUT held through 10 kOhm with 10 pF. idac_core and idac_out are
 simulated from their extracted layouts (capacitance only), the other analog blocks from their
-schematics, and the sequencer as its RTL. Corners: tt (3.3 V, 27 C, VDD 1.2 V), slow (ss, 2.2 V,
+schematics, and the sequencer as its RTL, except in the supply currents, where it is its
+synthesised netlist on the kit's cells. Corners: tt (3.3 V, 27 C, VDD 1.2 V), slow (ss, 2.2 V,
 -40 C, VDD 1.08 V) and fast (ff, 3.6 V, 125 C, VDD 1.32 V). The mismatch figures come from 30
 fixed-seed samples at tt. Every n-well junction is counted in the supply currents, from the GDS
 for the drawn blocks and from estimated outlines for the others.
@@ -68,9 +69,11 @@ for the drawn blocks and from estimated outlines for the others.
 | zero error sigma | 30 mismatch samples, OUT at VDDA/2 | 0.292 LSB | | | 0.5 LSB |
 | full-scale error | against ISCALE | 0.73 % | 0.76 % | 0.61 % | 3 % |
 | settled code error | codes stepped through the pins after wake-up | 0.032 LSB | 0.027 LSB | 0.040 LSB | 1 LSB |
-| supply current | active, worst of codes 0 and 63 | 12.4 uA | | | 15 uA |
-| supply current | power-down | | | 29.5 nA | 50 nA |
-| supply current | VDD absent, PD low | 7.1 nA | 4.7 nA | 29.8 nA | 50 nA |
+| supply current | active, VDDA and VDD, worst of codes 0 and 63, CLK stopped after wake-up | 12.4 uA | | | 15 uA |
+| supply current, VDD share | active, code 63, CLK stopped after wake-up | 0.006 uA | | 1.10 uA | |
+| supply current | power-down, VDDA and VDD, CLK running at 1 MHz | 7.1 nA | | 32.3 nA | 50 nA |
+| supply current, VDD share | power-down, CLK running at 1 MHz | 0.14 nA | | 3.3 nA | |
+| supply current | VDDA with VDD absent, PD low | 7.1 nA | 4.7 nA | 29.8 nA | 50 nA |
 | OUT leakage | VDD absent | 0.007 nA | 0.004 nA | 0.011 nA | 1.6 nA |
 | loop phase margin | codes 0, 31 and 63 | 82.5 deg | 83.1 deg | 85.4 deg | 60 deg |
 | loop step overshoot | 20 nA into N1, codes 0 and 63 | 0.09 % | 0.01 % | 1.6 % | 14.5 % |
@@ -83,17 +86,22 @@ doc/model_records.md shows the same from the model at 0.1, 0.3 and 1 uA.
 The Verilog-A model (model/idac.va) takes its parameters from runs of the blocks at each corner.
 Its full scale agrees with the transistors' at codes 0 and 63 within 0.0007 % at tt, 0.015 % at
 slow and 0.005 % at fast, its output at codes 1, 31, 32 and 62 within 0.032 LSB at worst, and its
-own full-scale error is 0.53 % at worst (CI run of commit 74223b9).
+own full-scale error is 0.53 % at worst (CI runs of commits 74223b9 and 64d3588). The model stands for idac_analog,
+so its power-down current is idac_analog's VDDA current fitted at each corner, and it leaves out
+the sequencer and its supply switch, whose VDD current the supply rows above include.
 
 ## Power-down and wake-up
 
 In power-down every NMOS gate line and the array's gate line VBP are pulled to VSSA, the other
 PMOS gate lines to VDDA, the array's supply VA is cut from VDDA and pulled low, IREF and ISCALE are
-shunted to VSSA, and OUT is disconnected. PD clears the sequencer asynchronously.
+shunted to VSSA, and OUT is disconnected. The sequencer's supply is cut from VDD and held at VSS,
+and an isolation gate holds the clamp channel clamped. CLK may run in power-down.
 
-BIAS_EN follows PD at once. PD also passes through two flip-flops, and from the second rising edge
-of CLK after PD falls the sequencer counts 9 clocks to the clamp release and one more to applying
-D, so the clamp opens at the 11th edge and D reaches the array at the 12th. Until then the array
+As PD falls the sequencer's supply comes up within tens of ns, and its reset lets go a little
+later, 65 to 277 ns after PD. BIAS_EN follows the reset at once. The reset also passes through two
+flip-flops, and from the second rising edge of CLK after it lets go the sequencer counts 9 clocks
+to the clamp release and one more to applying D, so the clamp opens at the 11th edge and D reaches
+the array at the 12th. Until then the array
 holds the midscale code on D's side of zero (31, or 32 for D of 32 and above), and two small
 followers, with extra tail current until the release, park the summing node at OUT's level. The
 release edges of the output switch are current-starved (about 3 V/us), so the switch charge leaves
@@ -104,9 +112,9 @@ zero and the final value, for the clock before D.
 |---|---|---|---|---|---|
 | wake-up | code 63, PD falling to OUT within 0.5 LSB | 15.5 us | 15.1 us | 16.4 us | 25 us |
 | wake-up | codes 0, 1, 8, 31, 32, 55, 62, 63 at three OUT levels | 15.8 us | 15.4 us | 17.1 us | 25 us |
-| wake-up, worst case | 0.9 MHz, PD 22 ns after a CLK edge, codes 0 and 63 | 17.6 us | 17.2 us | 18.9 us | 20 us (design target) |
-| glitch charge | at the pin, outside 0 to the final value widened by 0.5 LSB, every case but one | 0.51 fC | 0.64 fC | 0.53 fC | 2 fC |
-| glitch charge | code 32, OUT at 0.5 V (open) | 3.49 fC | 0.64 fC | 8.59 fC | 2 fC |
+| wake-up, worst case | 0.9 MHz, reset letting go just after a CLK edge, codes 0 and 63 | 17.7 us | 17.2 us | 19.0 us | 20 us (design target) |
+| glitch charge | at the pin, outside 0 to the final value widened by 0.5 LSB, every case but one | 0.90 fC | 0.61 fC | 1.91 fC | 2 fC |
+| glitch charge | code 32, OUT at 0.5 V (open) | 3.54 fC | 0.63 fC | 8.58 fC | 2 fC |
 | start-up | VDDA ramp from 0.1 V with PD high, both loop states | 15.4 us | 15.1 us | 16.4 us | 25 us |
 
 The wake-up times hold for a clock of 0.9 to 1.1 MHz at Iscale = 1 uA.
