@@ -44,11 +44,9 @@ Rscale_pd scalesrc_pd iscale_pd 1meg
 
 * CLOCK, POWER-DOWN AND CODE
 * The bias turns on at 2 us and the clamp opens at 12 us. D is 0 until 30 us and 63 after. The
-* awake sequencer's clock is held low, since CLK is needed only for wake-up. With clk_awake = 1 it
-* runs at 1 MHz, which a scratch run at fast took through and the one at tt lost the timestep on
-* the flip-flops. XPD has D at 45.
-.param clk_awake=0
-Vclk clks 0 pulse(0 {vdd_logic*clk_awake} 0.5u 2n 2n 498n 1u)
+* awake sequencer's clock is held low, since CLK is needed only for wake-up and a clocked run at
+* tt lost the timestep on the flip-flops. XPD has D at 45.
+Vclk clks 0 0
 Rclk clks clk 1k
 Vpd pds 0 0
 Rpd pds pd 1k
@@ -112,20 +110,12 @@ XPD vdda_pd 0 vdd_pd 0 iref_pd iscale_pd d5_pd 0 d3_pd d2_pd 0 d0_pd pd_pd clk_p
 
 * N-WELL JUNCTIONS
 * Every well that sits on VDDA or VDD or is pulled there in power-down, drawn or estimated
-XCORE_WELLS xdut.xconv.xcore.t xdut.xconv.n1 xdut.xconv.isrc vdda xdut.xconv.xcore.sx 0 idac_core_wells
-XOUT_WELLS vdda 0 idac_out_wells
-XARRAY_WELLS vdda xdut.xconv.xarray.va 0 idac_array_wells
-XSCALE_WELLS vdda 0 idac_scalemirror_wells
-XREF_WELLS vdda 0 idac_refmirror_wells
-XSHIFTER_WELLS vdda vdd 0 idac_lshv_wells
+XANALOG_WELLS vdda vdd xdut.xconv.xarray.va xdut.xconv.xcore.t xdut.xconv.n1 xdut.xconv.isrc
++ xdut.xconv.xcore.sx 0 idac_analog_wells
 XSEQ_WELLS vdd_seq 0 idac_seq_wells
 XSWITCH_WELLS vdd 0 idac_seqswitch_wells
-XCORE_WELLS_PD xpd.xanalog.xconv.xcore.t xpd.xanalog.xconv.n1 xpd.xanalog.xconv.isrc vdda_pd xpd.xanalog.xconv.xcore.sx 0 idac_core_wells
-XOUT_WELLS_PD vdda_pd 0 idac_out_wells
-XARRAY_WELLS_PD vdda_pd xpd.xanalog.xconv.xarray.va 0 idac_array_wells
-XSCALE_WELLS_PD vdda_pd 0 idac_scalemirror_wells
-XREF_WELLS_PD vdda_pd 0 idac_refmirror_wells
-XSHIFTER_WELLS_PD vdda_pd vdd_pd 0 idac_lshv_wells
+XANALOG_WELLS_PD vdda_pd vdd_pd xpd.xanalog.xconv.xarray.va xpd.xanalog.xconv.xcore.t xpd.xanalog.xconv.n1
++ xpd.xanalog.xconv.isrc xpd.xanalog.xconv.xcore.sx 0 idac_analog_wells
 XSEQ_WELLS_PD xpd.vdd_seq 0 idac_seq_wells
 XSWITCH_WELLS_PD vdd_pd 0 idac_seqswitch_wells
 

@@ -39,7 +39,19 @@ XW1 VDD SUB ddnwpsub ab=240p pb=256u
 .ends idac_seq_wells
 
 * SEQUENCER SUPPLY SWITCH
-* The header and the nine small PMOS in one well on VDD: 14 um x 6 um.
+* The header in two fingers of 8 um and the seven small PMOS in one well on VDD: 20 um x 8 um.
 .subckt idac_seqswitch_wells VDD SUB
-XW1 VDD SUB ddnwpsub ab=84p pb=40u
+XW1 VDD SUB ddnwpsub ab=160p pb=56u
 .ends idac_seqswitch_wells
+
+* IDAC_ANALOG
+* Every well of idac_analog, drawn and estimated, for the testbenches that count the supply
+* current. T, N1, ISRC and SX are the core's wells, VA the array's switched supply.
+.subckt idac_analog_wells VDDA VDD VA T N1 ISRC SX SUB
+XCORE T N1 ISRC VDDA SX SUB idac_core_wells
+XOUT VDDA SUB idac_out_wells
+XARRAY VDDA VA SUB idac_array_wells
+XSCALE VDDA SUB idac_scalemirror_wells
+XREF VDDA SUB idac_refmirror_wells
+XSHIFTER VDDA VDD SUB idac_lshv_wells
+.ends idac_analog_wells

@@ -86,18 +86,10 @@ XABSENT vdda_absent 0 vdd_absent 0 iref_absent iscale_absent vdd_absent vdd_abse
 
 * N-WELL JUNCTIONS
 * Every well that sits on VDDA or is pulled there in power-down, drawn or estimated
-XCORE_WELLS xdut.xanalog.xconv.xcore.t xdut.xanalog.xconv.n1 xdut.xanalog.xconv.isrc vdda xdut.xanalog.xconv.xcore.sx 0 idac_core_wells
-XOUT_WELLS vdda 0 idac_out_wells
-XARRAY_WELLS vdda xdut.xanalog.xconv.xarray.va 0 idac_array_wells
-XSCALE_WELLS vdda 0 idac_scalemirror_wells
-XREF_WELLS vdda 0 idac_refmirror_wells
-XSHIFTER_WELLS vdda vdd 0 idac_lshv_wells
-XCORE_WELLS_ABSENT xabsent.xconv.xcore.t xabsent.xconv.n1 xabsent.xconv.isrc vdda_absent xabsent.xconv.xcore.sx 0 idac_core_wells
-XOUT_WELLS_ABSENT vdda_absent 0 idac_out_wells
-XARRAY_WELLS_ABSENT vdda_absent xabsent.xconv.xarray.va 0 idac_array_wells
-XSCALE_WELLS_ABSENT vdda_absent 0 idac_scalemirror_wells
-XREF_WELLS_ABSENT vdda_absent 0 idac_refmirror_wells
-XSHIFTER_WELLS_ABSENT vdda_absent vdd_absent 0 idac_lshv_wells
+XANALOG_WELLS vdda vdd xdut.xanalog.xconv.xarray.va xdut.xanalog.xconv.xcore.t xdut.xanalog.xconv.n1
++ xdut.xanalog.xconv.isrc xdut.xanalog.xconv.xcore.sx 0 idac_analog_wells
+XANALOG_WELLS_ABSENT vdda_absent vdd_absent xabsent.xconv.xarray.va xabsent.xconv.xcore.t xabsent.xconv.n1
++ xabsent.xconv.isrc xabsent.xconv.xcore.sx 0 idac_analog_wells
 
 .control
 set num_threads=1

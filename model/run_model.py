@@ -37,12 +37,8 @@ Dscale scalesrc vdda compliance
 
 # N-well junctions of idac_analog as XDUT, as in the macro testbenches
 MACRO_WELLS = """\
-XCORE_WELLS xdut.xconv.xcore.t xdut.xconv.n1 xdut.xconv.isrc vdda xdut.xconv.xcore.sx 0 idac_core_wells
-XOUT_WELLS vdda 0 idac_out_wells
-XARRAY_WELLS vdda xdut.xconv.xarray.va 0 idac_array_wells
-XSCALE_WELLS vdda 0 idac_scalemirror_wells
-XREF_WELLS vdda 0 idac_refmirror_wells
-XSHIFTER_WELLS vdda vdd 0 idac_lshv_wells
+XANALOG_WELLS vdda vdd xdut.xconv.xarray.va xdut.xconv.xcore.t xdut.xconv.n1 xdut.xconv.isrc xdut.xconv.xcore.sx 0
++ idac_analog_wells
 """
 
 

@@ -368,3 +368,10 @@ takes power-down from the whole macro, which stays in power-down with CLK runnin
 active current from idac_analog with its bias and clamp channels driven by the testbench and its
 code from an awake transistor sequencer with its switch and CLK stopped. With CLK running there
 the fast run gave 13.67 uA against 13.31 uA with CLK stopped, and the tt run stopped.
+
+## Sequencer rail sagging when the code changes (fixed)
+With a 10/0.45 header and 0.6 pF on VDD_SEQ, a scratch run of the idd testbench at the fast
+corner showed BIAS_EN dipping to 1.11 V from 1.32 V when D stepped from 0 to 63, because the six
+code buffers charge about 0.12 pF of shifter gates from the sequencer's rail at once. The header
+is now 16/0.45 and the rail carries 1.4 pF. The reset stretch grew with it (7 um long delay
+device), so the reset still lets go about ten rail rise times after PD.
