@@ -48,7 +48,7 @@ Mode" (P. Vinodhini, C. Anandhan), section II.
 ## Results
 
 The datasheet is doc/datasheet.md, with its curves and the layouts. Every figure below comes
-from the clean-clone `.ci/run` of commit 64d3588 on 2026-12-25, which exited 0 in 23 minutes of
+from the clean-clone `.ci/run` of commit eb8dde5 on 2026-12-25, which exited 0 in 23 minutes of
 wall time on 8 cores. idac_core and idac_out are simulated from their extracted layouts
 (capacitance only), the other analog blocks from their schematics. The transient testbenches run
 the sequencer's RTL, and the idd testbench its synthesised netlist on the kit's cells. Verdicts:
@@ -75,7 +75,7 @@ tt (3.3 V, 27 C, VDD 1.2 V), slow (ss, 2.2 V, -40 C, VDD 1.08 V), fast (ff, 3.6 
 | loop_step_overshoot | stability | 14.5 % | 0.09 % | 0.01 % | 1.55 % |
 | loop_step_ringing | stability | 1 % | 0 % | 0.003 % | 0.02 % |
 | idd_active (VDDA and VDD, VDD share 0.006 uA) | idd | 15 uA | 12.4 uA | | |
-| idd_powerdown, idd_powerdown_target (VDDA and VDD, every well, CLK running, VDD share 3.3 nA) | idd | 50 nA, 40 nA at fast | | | 32.3 nA |
+| idd_powerdown, idd_powerdown_target (VDDA and VDD, every well, CLK running, VDD share 3.4 nA) | idd | 50 nA, 40 nA at fast | | | 32.4 nA |
 | vdd_absent_idd, vdd_absent_idd_target (project rows) | startup | 50 nA, 40 nA | 7.1 nA | 4.7 nA | 29.8 nA |
 | vdd_absent_out (project row) | startup | 1.6 nA | 0.007 nA | 0.004 nA | 0.011 nA |
 | shifter_worst_pair (project row) | function | 200 ns | 29.4 ns | 29.2 ns | 32.5 ns |
@@ -96,9 +96,10 @@ The mismatch rows run at tt, over all 30 samples. wakeup_glitch misses 2 fC at o
 72, code 32 with OUT at 0.5 V, at tt and fast (3.54 and 8.58 fC). The next worst is code 32 with
 OUT at VDDA/2 at fast (1.91 fC), and every other case, and every case of the worst-phase and
 fast-clock rows, stays within 0.90 fC. It stands with its cause and attempts in
-`signoff/pending`, beside a second DC state of the loop at the slow corner. The wakeup_worst row
-has 5% of margin at the fast corner (18.99 us, 18.9 us before the supply switch, whose reset
-stretch adds 65 ns there). In power-down the idd testbench reads 7.1 nA at tt (0.14 nA from VDD),
+`signoff/pending`, beside a second DC state of the loop at the slow corner and the active current
+with CLK running, which the idd testbench does not measure at tt. The wakeup_worst row
+has 5% of margin at the fast corner (18.99 us, against 18.9 us in the CI run of commit 74223b9
+before the supply switch, whose reset stretch adds 65 ns there). In power-down the idd testbench reads 7.1 nA at tt (0.14 nA from VDD),
 and awake at fast 13.3 uA (1.10 uA from VDD, the sequencer's cells). The layouts are in doc/layout_idac_core.png
 and doc/layout_idac_out.png, the crossings of the ranges in doc/crossings.md, the matching budget
 in doc/matching.md and the model's records in doc/model_records.md (run on the circuit of release
@@ -111,15 +112,15 @@ folder in the same CI run, with 8 runs at a time on 8 cores.
 
 | bench | runs | CPU minutes a run | CPU minutes |
 |---|---|---|---|
-| wakeup | 111 | 0.68 | 75.5 |
-| transfer (3 corners, 30 samples, low scale) | 34 | 0.97 | 33.1 |
-| startup | 3 | 4.02 | 12.1 |
-| function | 3 | 2.55 | 7.7 |
-| idd | 2 | 3.26 | 6.5 |
-| stability | 3 | 2.15 | 6.4 |
-| total of the deck runs | 156 | | 141.3 |
+| wakeup | 111 | 0.67 | 74.8 |
+| transfer (3 corners, 30 samples, low scale) | 34 | 0.93 | 31.7 |
+| startup | 3 | 3.89 | 11.7 |
+| function | 3 | 2.28 | 6.8 |
+| idd | 2 | 3.22 | 6.4 |
+| stability | 3 | 2.12 | 6.3 |
+| total of the deck runs | 156 | | 137.8 |
 
-These are the deck runs of signoff/idac.toml in the clean-clone `.ci/run` of commit 64d3588. The
+These are the deck runs of signoff/idac.toml in the clean-clone `.ci/run` of commit eb8dde5. The
 command benches (model, logic, flow), the runs of idac_core and idac_out, the planted faults'
 reruns of their rows, DRC, LVS and extraction of the two drawn blocks, pytest and the builds take
 the rest. The same measure gave 0.54 CPU minutes a wake-up run and 109 CPU minutes for all
@@ -159,7 +160,7 @@ holds it at VSS. The sequencer's outputs then sit at VSS, which the shifters rea
 code 0, and an isolation gate on VDD holds the clamp channel clamped. CLK may run in power-down,
 because it only drives gates of the unpowered cells. As PD falls the header lifts VDD_SEQ within
 7 to 22 ns, and the sequencer's reset PD_SEQ, which clears it asynchronously, lets go 65 to 277 ns
-after PD (tt 106 ns, wakeup testbench in the CI run of commit 64d3588), once the rail is up,
+after PD (tt 106 ns, wakeup testbench in the CI run of commit eb8dde5), once the rail is up,
 since flip-flops powering up come up in any state.
 
 BIAS_EN follows PD_SEQ at once, so the bias lines and the loop start as the reset lets go. PD_SEQ

@@ -52,7 +52,7 @@ transmission gate.
 
 ## Electrical characteristics
 
-The figures come from the clean-clone CI run of commit 64d3588 on 2026-12-25, with Iscale and
+The figures come from the clean-clone CI run of commit eb8dde5 on 2026-12-25, with Iscale and
 IREF at 1 uA through 1 MOhm and OUT held through 10 kOhm with 10 pF. idac_core and idac_out are
 simulated from their extracted layouts (capacitance only), the other analog blocks from their
 schematics, and the sequencer as its RTL, except in the supply currents, where it is its
@@ -69,10 +69,10 @@ for the drawn blocks and from estimated outlines for the others.
 | zero error sigma | 30 mismatch samples, OUT at VDDA/2 | 0.292 LSB | | | 0.5 LSB |
 | full-scale error | against ISCALE | 0.73 % | 0.76 % | 0.61 % | 3 % |
 | settled code error | codes stepped through the pins after wake-up | 0.032 LSB | 0.027 LSB | 0.040 LSB | 1 LSB |
-| supply current | active, VDDA and VDD, worst of codes 0 and 63, CLK stopped after wake-up | 12.4 uA | | | 15 uA |
-| supply current, VDD share | active, code 63, CLK stopped after wake-up | 0.006 uA | | 1.10 uA | |
-| supply current | power-down, VDDA and VDD, CLK running at 1 MHz | 7.1 nA | | 32.3 nA | 50 nA |
-| supply current, VDD share | power-down, CLK running at 1 MHz | 0.14 nA | | 3.3 nA | |
+| supply current | active, VDDA and VDD, worst of codes 0 and 63, CLK held low while awake | 12.4 uA | | | 15 uA |
+| supply current, VDD share | active, code 63, CLK held low while awake | 0.006 uA | | 1.10 uA | |
+| supply current | power-down, VDDA and VDD, CLK running at 1 MHz | 7.1 nA | | 32.4 nA | 50 nA |
+| supply current, VDD share | power-down, CLK running at 1 MHz | 0.14 nA | | 3.4 nA | |
 | supply current | VDDA with VDD absent, PD low | 7.1 nA | 4.7 nA | 29.8 nA | 50 nA |
 | OUT leakage | VDD absent | 0.007 nA | 0.004 nA | 0.011 nA | 1.6 nA |
 | loop phase margin | codes 0, 31 and 63 | 82.5 deg | 83.1 deg | 85.4 deg | 60 deg |
@@ -86,7 +86,7 @@ doc/model_records.md shows the same from the model at 0.1, 0.3 and 1 uA.
 The Verilog-A model (model/idac.va) takes its parameters from runs of the blocks at each corner.
 Its full scale agrees with the transistors' at codes 0 and 63 within 0.0007 % at tt, 0.015 % at
 slow and 0.005 % at fast, its output at codes 1, 31, 32 and 62 within 0.032 LSB at worst, and its
-own full-scale error is 0.53 % at worst (CI runs of commits 74223b9 and 64d3588). The model stands for idac_analog,
+own full-scale error is 0.53 % at worst (CI runs of commits 74223b9 and eb8dde5). The model stands for idac_analog,
 so its power-down current is idac_analog's VDDA current fitted at each corner, and it leaves out
 the sequencer and its supply switch, whose VDD current the supply rows above include.
 

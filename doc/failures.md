@@ -354,8 +354,8 @@ fast`) gave 1355 nA there with CLK running, 1326 nA of it from VDD, because six 
 gates of 1.2 V cells leak some 28 nA each at ff and 125 C. The sequencer now sits on VDD_SEQ,
 which idac_seqswitch cuts from VDD in power-down with a thick-oxide header and holds at VSS. Its
 outputs then sit at VSS, so a stretched reset holds it cleared until the rail is up, and an
-isolation gate keeps the clamp channel clamped. The same scratch run on the mended circuit gave
-32.3 nA, 3.3 nA of it from VDD.
+isolation gate keeps the clamp channel clamped. The CI run of commit eb8dde5 reads 32.4 nA there,
+3.4 nA of it from VDD.
 
 ## Wake-up of the transistor sequencer lost in ngspice
 The idd testbench first woke the synthesised sequencer in a transient. Each variant stopped with
