@@ -334,3 +334,9 @@ belong to the quarter range of release 0.5 and are not in this table.
      - high
      - idac_seqswitch cuts their supply, stretches the reset and holds the clamp.
      - ``idd_powerdown``, with VDD counted.
+   * - 28
+     - The datasheet's full-scale error did not say that it measures the span, (I(63) - I(0))/2,
+       and leaves the zero offset out.
+     - low
+     - The condition cell says so, and the README's full_scale row.
+     - The files themselves.

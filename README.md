@@ -60,7 +60,7 @@ tt (3.3 V, 27 C, VDD 1.2 V), slow (ss, 2.2 V, -40 C, VDD 1.08 V), fast (ff, 3.6 
 |---|---|---|---|---|---|
 | function_tt, function | function | 1 LSB | 0.032 LSB | 0.027 LSB | 0.040 LSB |
 | inl | transfer | 1 LSB | 0.120 LSB | 0.065 LSB | 0.124 LSB |
-| full_scale | transfer | 3 % | 0.73 % | 0.76 % | 0.61 % |
+| full_scale ((I(63) - I(0))/2 against ISCALE, zero offset excluded) | transfer | 3 % | 0.73 % | 0.76 % | 0.61 % |
 | dnl_mismatch (30 samples) | transfer | 0.5 LSB | 0.307 LSB | | |
 | zero_sigma (30 samples) | transfer | 0.5 LSB | 0.292 LSB | | |
 | inl_low_scale (stretch, 100 nA, 125 C) | transfer | 1 LSB | 0.010 LSB | | |

@@ -67,7 +67,7 @@ for the drawn blocks and from estimated outlines for the others.
 | INL | Iscale 100 nA, 125 C | 0.010 LSB | | | 1 LSB (stretch) |
 | DNL | worst of 30 mismatch samples | 0.307 LSB | | | 0.5 LSB |
 | zero error sigma | 30 mismatch samples, OUT at VDDA/2 | 0.292 LSB | | | 0.5 LSB |
-| full-scale error | against ISCALE | 0.73 % | 0.76 % | 0.61 % | 3 % |
+| full-scale error | (I(63) - I(0))/2 against the current into ISCALE, zero offset excluded, worst of the three OUT levels | 0.73 % | 0.76 % | 0.61 % | 3 % |
 | settled code error | codes stepped through the pins after wake-up | 0.032 LSB | 0.027 LSB | 0.040 LSB | 1 LSB |
 | supply current | active, VDDA and VDD, worst of codes 0 and 63, CLK held low while awake | 12.4 uA | | | 15 uA |
 | supply current, VDD share | active, code 63, CLK held low while awake | 0.006 uA | | 1.10 uA | |
@@ -86,7 +86,7 @@ doc/model_records.md shows the same from the model at 0.1, 0.3 and 1 uA.
 The Verilog-A model (model/idac.va) takes its parameters from runs of the blocks at each corner.
 Its full scale agrees with the transistors' at codes 0 and 63 within 0.0007 % at tt, 0.015 % at
 slow and 0.005 % at fast, its output at codes 1, 31, 32 and 62 within 0.032 LSB at worst, and its
-own full-scale error is 0.53 % at worst (CI runs of commits 74223b9 and eb8dde5). The model stands for idac_analog,
+own full-scale error, taken the same way at OUT VDDA/2, is 0.53 % at worst (CI runs of commits 74223b9 and eb8dde5). The model stands for idac_analog,
 so its power-down current is idac_analog's VDDA current fitted at each corner, and it leaves out
 the sequencer and its supply switch, whose VDD current the supply rows above include.
 
