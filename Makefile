@@ -47,8 +47,10 @@ pictures: $(LAYOUTS)
 rules: $(LAYOUTS)
 	for gds in $(LAYOUTS); do $(PYTHON_EXE) scripts/check_layout_rules.py $$gds $$(basename $$gds .gds) || exit 1; done
 
-# The drawn blocks on their own, then the macro
+# The open items first (signoff prints only the rows it owns), then the drawn blocks on their
+# own, then the macro
 signoff: all
+	cat signoff/pending
 	$(SIGNOFF) run signoff/idac_core.toml
 	$(SIGNOFF) run signoff/idac_out.toml
 	$(SIGNOFF) run signoff/idac.toml

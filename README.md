@@ -219,7 +219,7 @@ installs what pip and apt can provide and checks that the others are present.
 | command | what it does |
 |---|---|
 | `make` | synthesises the sequencer to build/idac_seq.spice, compiles its RTL for d_cosim and the model to build/idac.osdi, and draws both layouts into build/gds |
-| `make test` | runs pytest, our own LU.b and wide-metal check on each layout, then `signoff run` on signoff/idac_core.toml, signoff/idac_out.toml and signoff/idac.toml |
+| `make test` | runs pytest, our own LU.b and wide-metal check on each layout, prints `signoff/pending`, then `signoff run` on signoff/idac_core.toml, signoff/idac_out.toml and signoff/idac.toml |
 | `make datasheet` | draws the datasheet's curves from a signoff run of signoff/idac.toml (SPEC_RUN, build/signoff/idac/spec by default) |
 | `make model_records` | every code on the model at three scale currents and temperatures, into doc/model_records.md |
 | `make crossings` | the shortest testbenches at the crossings of the ranges, outside CI |
