@@ -87,13 +87,13 @@ def test_code_error_of_swapped_bits():
 
 # OUT LEAKAGE
 def test_off_conductances_sunk():
-    to_vssa, to_vdda = off_conductances(-6.6e-12, 1.65, 3.3)
-    assert to_vssa == pytest.approx(4e-12) and to_vdda == 0
+    to_vssa, to_vdda = off_conductances(-6.6e-12, 1.1, 3.3)
+    assert to_vssa == pytest.approx(6e-12) and to_vdda == 0
 
 
 def test_off_conductances_sourced():
-    to_vssa, to_vdda = off_conductances(2.3e-12, 1.8, 3.6)
-    assert to_vssa == 0 and to_vdda == pytest.approx(2.3e-12/1.8)
+    to_vssa, to_vdda = off_conductances(2.3e-12, 1.3, 3.6)
+    assert to_vssa == 0 and to_vdda == pytest.approx(1e-12)
 
 
 # BLOCK INSTANCES
