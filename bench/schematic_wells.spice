@@ -4,9 +4,10 @@
 * The outlines are estimates written here by hand, to be replaced by the GDS once a block is drawn.
 
 * ARRAY
-* 99 unit sites of 4 um x 24 um (the 1/20 unit device and its two 0.5/8 cascodes side by side) in
-* an 11 x 9 matrix, the 12 steering switches in a row beside it, and 1.5 um of well around all:
-* 47 um x 230 um on the switched supply VA. The header has a well of its own on VDDA, 8 um x 6 um.
+* 99 unit sites of 4 um x 24 um in an 11 x 9 matrix, the 12 steering switches in a row beside it,
+* and 1.5 um of well around all: 47 um x 230 um on the switched supply VA. The site was sized for
+* the 1/20 unit of release 0.3 and its two 0.5/8 cascodes side by side, and holds today's shorter
+* 0.7/14 unit too. The header has a well of its own on VDDA, 8 um x 6 um.
 .subckt idac_array_wells VDDA VA SUB
 XW1 VA SUB ddnwpsub ab=10810p pb=554u
 XW2 VDDA SUB ddnwpsub ab=48p pb=28u
@@ -19,7 +20,7 @@ XW1 VDDA SUB ddnwpsub ab=2712p pb=274u
 .ends idac_scalemirror_wells
 
 * REFERENCE MIRROR
-* XPB, XPCA, XPQ, XPR, XPS and the three pull-ups: 40 um x 30 um.
+* XPB, XPCA, XPQ, XPR, XPS and the two pull-ups: 40 um x 30 um.
 .subckt idac_refmirror_wells VDDA SUB
 XW1 VDDA SUB ddnwpsub ab=1200p pb=140u
 .ends idac_refmirror_wells

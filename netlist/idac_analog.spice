@@ -15,7 +15,7 @@ XLK VDD VDDA VSS CLAMP CLAMP_A CLAMPB_A idac_lshv
 XCONV VDDA VSSA IREF ISCALE CODE_A5 CODE_A4 CODE_A3 CODE_A2 CODE_A1 CODE_A0 CODEB_A5 CODEB_A4 CODEB_A3 CODEB_A2 CODEB_A1 CODEB_A0 PD_A PDB_A CLAMPB_A OUT idac_converter
 
 * WIRE LOADS (estimated, control lines across the macro)
-CW1 PD_A VSSA 100f
-CW2 PDB_A VSSA 100f
-CW3 CLAMPB_A VSSA 30f
+CW1 PD_A VSSA 100f ; to the power-down switches of every block
+CW2 PDB_A VSSA 100f ; as CW1
+CW3 CLAMPB_A VSSA 30f ; to the output stage only
 .ends idac_analog

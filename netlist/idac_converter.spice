@@ -11,11 +11,11 @@ XCORE VDDA VSSA I2A I5A ISRC O4 O6 VBP VBNC PD_A PDB_A N1 N1 idac_core
 XOUT VDDA VSSA O4 O6 OUT VBNC VBPCO CLAMPB_A PD_A PDB_A idac_out
 
 * WIRE LOADS (estimated, routes across the macro)
-CW1 VBP VDDA 150f
-CW2 VBPC VDDA 100f
-CW3 VBNC VSSA 100f
-CW4 VBPCO VDDA 50f
-CW5 I2A VSSA 80f
-CW6 I5A VSSA 80f
-CW7 ISRC VSSA 50f
+CW1 VBP VDDA 150f ; VBP along the 99 array units, the longest line
+CW2 VBPC VDDA 100f ; VBPC along the array's cascodes
+CW3 VBNC VSSA 100f ; VBNC to the cascodes of every NMOS mirror
+CW4 VBPCO VDDA 50f ; VBPCO to the output stage only
+CW5 I2A VSSA 80f ; array to core, with the switch drains
+CW6 I5A VSSA 80f ; as CW5
+CW7 ISRC VSSA 50f ; scale mirror to core
 .ends idac_converter

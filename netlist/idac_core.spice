@@ -4,7 +4,7 @@
 * TRANSLINEAR LOOP
 * Each loop device is two halves, each in its own n-well with the bulk on its source, so no body
 * effect enters the loop. W/L 160 keeps them near weak inversion up to 1.6 uA, and 500 um2 a
-* device holds the zero's sigma from the loop near 0.18 LSB.
+* device holds the loop's share of the zero's sigma near 0.25 LSB (doc/matching.md).
 XM1A D1 N1 T T sg13_hv_pmos w=200u l=1.25u ng=20 ; I1, half of M1
 XM1B D1 N1 T T sg13_hv_pmos w=200u l=1.25u ng=20 ; I1, half of M1
 XM3A N1 ISRC T T sg13_hv_pmos w=200u l=1.25u ng=20 ; I3, half of M3

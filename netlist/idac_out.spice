@@ -33,12 +33,12 @@ XRP2 HOLD PDB_A VDDA VDDA sg13_hv_pmos w=1u l=0.5u ; logic, minimum
 * so the edges that open the output switch keep full-strength drivers.
 * RELB_A starts to fall once REL_A is high, so the NMOS half of the output switch conducts
 * before the NMOS parking amplifier, whose tail switch RELB_A gates, lets go of SUM.
-XRU1 REL_A HOLD RISE VDDA sg13_hv_pmos w=1u l=0.5u
+XRU1 REL_A HOLD RISE VDDA sg13_hv_pmos w=1u l=0.5u ; logic, minimum; XRU2 sets the rate
 XRU2 RISE VBPCO VDDA VDDA sg13_hv_pmos w=1u l=22u ; IREF/7 like the bias diode, about 3 V/us
-XRD REL_A HOLD VSSA VSSA sg13_hv_nmos w=1u l=0.5u
+XRD REL_A HOLD VSSA VSSA sg13_hv_nmos w=1u l=0.5u ; logic, minimum, full strength, so the switch opens at once
 XCR REL_A VSSA cap_cmim w=5u l=5u ; 38 fF, a few times the switch gates it drives
-XFU RELB_A REL_A VDDA VDDA sg13_hv_pmos w=2u l=0.5u
-XFD1 RELB_A REL_A FALL VSSA sg13_hv_nmos w=1u l=0.5u
+XFU RELB_A REL_A VDDA VDDA sg13_hv_pmos w=2u l=0.5u ; twice the NMOS, full strength, so the PMOS half opens at once
+XFD1 RELB_A REL_A FALL VSSA sg13_hv_nmos w=1u l=0.5u ; logic, minimum; XFD2 sets the rate
 XFD2 FALL VBNC VSSA VSSA sg13_hv_nmos w=1u l=35u ; half the VBNC diode, about 3 V/us
 XCF RELB_A VSSA cap_cmim w=5u l=5u ; 38 fF
 
@@ -55,18 +55,18 @@ XSP OUT RELB_A SUM VDDA sg13_hv_pmos w=2u l=0.5u ; small, for leakage
 * because at the slow corner neither covers all of it.
 * The input pairs are small, since each gate on OUT couples charge into the pin as the tails come up.
 * The tails are small too. While the switch closes, an amplifier's offset times its gm flows into OUT.
-XAN1 NLOAD OUT NTAIL VSSA sg13_hv_nmos w=2u l=1u
-XAN2 SUM SUM NTAIL VSSA sg13_hv_nmos w=2u l=1u
-XAN3 NLOAD NLOAD VDDA VDDA sg13_hv_pmos w=2u l=4u
-XAN4 SUM NLOAD VDDA VDDA sg13_hv_pmos w=2u l=4u
+XAN1 NLOAD OUT NTAIL VSSA sg13_hv_nmos w=2u l=1u ; input on OUT, small for little charge into the pin
+XAN2 SUM SUM NTAIL VSSA sg13_hv_nmos w=2u l=1u ; as XAN1
+XAN3 NLOAD NLOAD VDDA VDDA sg13_hv_pmos w=2u l=4u ; load mirror, long for a low offset at 50 nA
+XAN4 SUM NLOAD VDDA VDDA sg13_hv_pmos w=2u l=4u ; as XAN3
 XANT1 NTAIL VBNC NSWITCH VSSA sg13_hv_nmos w=0.35u l=35u ; 50 nA, three times the code 31 imbalance
-XANT2 NSWITCH RELB_A VSSA VSSA sg13_hv_nmos w=1u l=0.5u
-XAP1 PLOAD OUT PTAIL VDDA sg13_hv_pmos w=2u l=1u
-XAP2 SUM SUM PTAIL VDDA sg13_hv_pmos w=2u l=1u
-XAP3 PLOAD PLOAD VSSA VSSA sg13_hv_nmos w=2u l=4u
-XAP4 SUM PLOAD VSSA VSSA sg13_hv_nmos w=2u l=4u
+XANT2 NSWITCH RELB_A VSSA VSSA sg13_hv_nmos w=1u l=0.5u ; tail switch, minimum, off once RELB_A falls
+XAP1 PLOAD OUT PTAIL VDDA sg13_hv_pmos w=2u l=1u ; input on OUT, small for little charge into the pin
+XAP2 SUM SUM PTAIL VDDA sg13_hv_pmos w=2u l=1u ; as XAP1
+XAP3 PLOAD PLOAD VSSA VSSA sg13_hv_nmos w=2u l=4u ; load mirror, long for a low offset at 50 nA
+XAP4 SUM PLOAD VSSA VSSA sg13_hv_nmos w=2u l=4u ; as XAP3
 XAPT1 PTAIL VBPCO PSWITCH VDDA sg13_hv_pmos w=0.35u l=22u ; 50 nA
-XAPT2 PSWITCH REL_A VDDA VDDA sg13_hv_pmos w=1u l=0.5u
+XAPT2 PSWITCH REL_A VDDA VDDA sg13_hv_pmos w=1u l=0.5u ; tail switch, minimum, off once REL_A rises
 
 * BIAS-PHASE TAILS
 * The I6 sink reaches SUM about a microsecond before the source's gate line G4 and pulls SUM to
@@ -74,9 +74,9 @@ XAPT2 PSWITCH REL_A VDDA VDDA sg13_hv_pmos w=1u l=0.5u
 * switched off at full speed by the release, before the slow REL_A ramp lets the output switch
 * conduct, so only the small tails are left to hold SUM while OUT connects.
 XANT3 NTAIL VBNC NBOOST VSSA sg13_hv_nmos w=1.4u l=35u ; 200 nA more while clamped
-XANT4 NBOOST HOLD VSSA VSSA sg13_hv_nmos w=1u l=0.5u
+XANT4 NBOOST HOLD VSSA VSSA sg13_hv_nmos w=1u l=0.5u ; boost switch, minimum, off at the release
 XAPT3 PTAIL VBPCO PBOOST VDDA sg13_hv_pmos w=1.4u l=22u ; 200 nA more while clamped
-XAPT4 PBOOST CLAMPB_A VDDA VDDA sg13_hv_pmos w=1u l=0.5u
+XAPT4 PBOOST CLAMPB_A VDDA VDDA sg13_hv_pmos w=1u l=0.5u ; boost switch, minimum, off at the release
 
 * Once released, the amplifiers' inner nodes float and the operating point of the stage turns
 * singular. XAPS keeps drawing a little of the PMOS tail, and once the tail is off it takes PTAIL

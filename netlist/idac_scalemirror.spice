@@ -34,6 +34,6 @@ XSW1 ISCALE PD_A VSSA VSSA sg13_hv_nmos w=1u l=0.5u ; shunts ISCALE and holds th
 XSW2 GS PDB_A VDDA VDDA sg13_hv_pmos w=1u l=0.5u ; PMOS gate line high
 
 * WIRE LOADS (estimated)
-CW1 ISRC VSSA 40f
-CW2 GS VSSA 30f
+CW1 ISRC VSSA 40f ; ISRC route to the core
+CW2 GS VSSA 30f ; gate line across the 18 PMOS units
 .ends idac_scalemirror
