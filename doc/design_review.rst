@@ -229,9 +229,9 @@ at 7. A row that is still open names its line in ``signoff/pending``.
 Review of release 0.3 and the plan for release 0.4
 --------------------------------------------------
 
-Findings 13 to 22 come from the review of release 0.3, which also ran cases outside the corners.
-Finding 26 comes from the review of the plan for releases 0.4 and 0.5. Findings 23 to 25 and 27
-belong to the quarter range of release 0.5 and are not in this table.
+Findings 13 to 22 come from the review of release 0.3, which also ran cases outside the corners,
+and findings 23 to 27 from the review of the plan for releases 0.4 and 0.5. The quarter range of
+release 0.5 is not built yet, so rows 23, 24 and 27 name the cover that release is to bring.
 
 .. list-table::
    :header-rows: 1
@@ -319,6 +319,28 @@ belong to the quarter range of release 0.5 and are not in this table.
      - low
      - Each statement now says what was run, or was removed.
      - The files themselves.
+   * - 23
+     - tt, code 31, OUT 0.5 V in the quarter range. The NMOS switch half sources about 15 nA into
+       the pin for 0.5 us in either range, against a band edge of 3.97 nA: 5.07 fC.
+     - high
+     - Not built. The release is to inject in proportion to the range, at most 2 nA in the
+       quarter range.
+     - Quarter-range rows of ``wakeup`` and ``out_release`` (release 0.5, open item
+       ``quarter_range``).
+   * - 24
+     - Output segments narrower than the input fingers copy 0.93 to 1.03 of their share, which
+       moves the full scale by up to -3.9% in both ranges.
+     - high
+     - Not built. Every device of a segmented mirror is to be one unit finger of the same W and
+       L, with a shared centroid.
+     - ``full_scale``, the quarter range's full-scale row and a layout test (release 0.5, open item
+       ``quarter_range``).
+   * - 25
+     - A 20 mV bound on SUM - OUT at the release cannot pass at code 31, where a follower needs 18
+       to 29 mV of offset, and does not predict the glitch.
+     - medium
+     - SUM - OUT is printed beside the glitch and held to no bound.
+     - ``wakeup_glitch`` at the pin, with ``sum_out_mv`` printed.
    * - 26
      - The wake-up target of 20 us cannot be met by a shorter bias phase alone: the tail after
        release had a 2.5 us time constant at the nodes that carry the standing units.
@@ -330,11 +352,137 @@ belong to the quarter range of release 0.5 and are not in this table.
        open item in ``signoff/pending``.
      - ``wakeup_worst``, ``wakeup_fast_clock_glitch``, ``startup`` (both start states).
    * - 27
-     - The sequencer's 1.2 V cells leak 0.93 uA from VDD in power-down at the fast corner, unseen by a VDDA-only testbench.
+     - 1.38 CPU minutes a wakeup run. The quarter range's wake-up set at three corners would need
+       about 207 CPU minutes on its own.
+     - medium
+     - A CPU table by testbench in the README before cases are added, and the quarter range's
+       wake-up cases limited to codes 0, 31, 32 and 63 at the three OUT levels.
+     - The README's CPU table and the CI time (release 0.5, open item ``quarter_range``).
+
+Review of release 0.4 and the plan for its completion
+------------------------------------------------------
+
+Findings 28 to 38 come from the review of release 0.4, which started the loop from states the
+testbenches never reach, probed the release and ran corners beside the three, and from the review
+of the plan that answers it. Most of the fixes are not built yet. Each such row says so and names
+its open item in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 28
+     - ss, 2.2 V, -40 C, PD low. A transient started at N1 0.67 V, T 1.53 V stays there at codes 0,
+       31 and 63, and a 1 ms VDDA ramp with PD low ends in it. OUT reads near zero and VDDA draws
+       88 uA.
+     - high
+     - Not built. M1's drain switch made long (near 1/19) so that M1 cannot carry the state's
+       current, with finding 30.
+     - ``startup`` from that state and after a slow ramp with PD low, and the planted fault
+       ``fault_circuit_startup``, none built yet (open item ``loop_low_state``).
+   * - 29
+     - Code 32, OUT 0.5 V: 3.49 fC at tt and 8.59 fC at fast. Probes split it into the REL_A
+       track's coupling to OUT (7.0 fC), XSN's gate charge (8.5 fC) and a few fC from the
+       followers. ``signoff/pending`` had named the NMOS follower's load mirror (30 nA), which
+       gives 2 to 6 nA.
+     - high
+     - Not built. REL_A screened from OUT and each switch half sized by its injection rate.
+       The recorded cause is corrected.
+     - ``wakeup_glitch`` (open item ``idac:spec:wakeup_glitch``) and a 1 fC target row (open item
+       ``wakeup_glitch_target``).
+   * - 30
+     - At a corner beside the three, ``transfer`` lost its operating point at the output stage's
+       PBOOST, and ``idd`` stopped on a well diode. At ss, 3.6 V, -40 C ``transfer`` and
+       ``stability`` give no figure.
+     - high
+     - ``idd`` now runs gear, as every transient testbench that switches. Not built: a DC path
+       for every node and operating points without nodesets.
+     - ``doc/crossings.md`` with a figure in every cell (open item ``operating_points``).
+   * - 31
+     - Iscale 100 nA, 125 C: the full-scale error is -5.44% at tt in CI's own ``inl_low_scale``
+       case, while the pins allow 0.1 to 1 uA.
+     - medium
+     - Not built. A project row at 100 nA and 125 C, the leakage restored at its cause (row 35),
+       and the datasheet's range of ISCALE.
+     - ``full_scale_low_scale`` (open item of that name).
+   * - 32
+     - Array units shrunk to 0.7/14 and IREF gates to 1/10 for a faster bias phase raised zero
+       sigma from 0.227 to 0.292 LSB and the worst DNL from 0.239 to 0.307 LSB.
+     - medium
+     - Not built. Matched area restored, with a bias-phase current boost that the release turns
+       off.
+     - ``zero_sigma``, ``dnl_mismatch`` and doc/matching.md (open item ``matching_area``).
+   * - 33
+     - Documents and tests that said more than was run (glitch maxima, the 100 nA sentence, the
+       wells in every testbench, a stale run citation, comments in idac_core, idac_refmirror and
+       schematic_wells, the wake-up final window, the off-conductance test, the array generator,
+       "DRC clean").
+     - medium
+     - Each statement now says what was run. The off-conductance tests use unequal OUT voltages,
+       and a test regenerates the array netlist. Not built: the final window after 25 us.
+     - The files themselves, ``tests/test_model_run.py``, ``tests/test_array_netlist.py`` (open
+       item ``wakeup_final_window``).
+   * - 34
+     - ss, OUT at VDDA/2, codes 31 and 32, switch halves driven together: both follower tails stop
+       0.17 us before either half conducts, and SUM drifts 55 mV (about 2.7 fC).
+     - high
+     - No balancing of the halves and no dummy. The follower tails stay on the sequential edges,
+       as today. Not built: the printed time from first conduction to the last tail-off.
+     - ``wakeup`` at the slow corner, codes 31 and 32 (open item ``idac:spec:wakeup_glitch``).
+   * - 35
+     - The full scale is set by L3, the leakage that leaves N3 other than through M4 and M6, and
+       not by the N1, O4, O6, P or Q leakage a first cure aimed at.
+     - medium
+     - Not built. A replica of M4's and M6's wells and drains mirrored into N3, off in power-down.
+     - ``full_scale_low_scale`` at tt and fast, and a run that prints L3 by part (open item
+       ``full_scale_low_scale``).
+   * - 36
+     - Gear at a 50 ns step damps the loop's 1.7 MHz ring, so a 16.5% overshoot would read 14.5%.
+     - medium
+     - ``stability`` keeps trap at a 5 ns step, and gear stays in the testbenches that switch.
+     - ``loop_step_overshoot`` and ``loop_step_ringing`` at each corner.
+   * - 37
+     - The zero's coefficients were taken as 18 r and 36 sigma(Vth)/(n UT), from the 4.5 standing
+       units of release 0.3.
+     - low
+     - doc/matching.md uses 99 r/4 and 49.5 sigma(Vth)/(n UT), and idac_core's comment its 0.25
+       LSB.
+     - ``zero_sigma`` and doc/matching.md.
+   * - 38
+     - The release at the 11th edge comes at 12.2 us and D at 13.3 us at 0.9 MHz, so a 2 us tail
+       gives 21.6 us against the 20 us target.
+     - low
+     - The wake-up budget counts the 11th edge. Not built: the tail's time constant printed, at
+       most 1.6 us at every corner.
+     - ``wakeup_worst`` at every corner (open item ``wakeup_tail``).
+
+Findings from our own runs
+--------------------------
+
+These were found in our own runs after the reviews. They are numbered D1 and on, apart from the
+findings of the reviews.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The sequencer's 1.2 V cells leak 0.93 uA from VDD in power-down at the fast corner, unseen
+       by a VDDA-only testbench.
      - high
      - idac_seqswitch cuts their supply, stretches the reset and holds the clamp.
      - ``idd_powerdown``, with VDD counted.
-   * - 28
+   * - D2
      - The datasheet's full-scale error did not say that it measures the span, (I(63) - I(0))/2,
        and leaves the zero offset out.
      - low

@@ -35,7 +35,7 @@ Mode" (P. Vinodhini, C. Anandhan), section II.
 |---|---|---|
 | idac_refmirror | netlist/idac_refmirror.spice | cascoded NMOS input mirror for IREF, array gate and cascode bias, VBNC and VBPCO |
 | idac_scalemirror | netlist/idac_scalemirror.spice | cascoded NMOS input mirror for ISCALE, 7:11 PMOS source of ISRC |
-| idac_array | netlist/idac_array.spice | 99 cascoded PMOS units, binary groups with differential switches, 2 x 18 standing units, on a supply VA that power-down opens (written by scripts/gen_array.py) |
+| idac_array | netlist/idac_array.spice | 99 cascoded PMOS units, binary groups with differential switches, 2 x 18 standing units, on a supply VA that power-down opens (written by scripts/gen_array.py, which tests/test_array_netlist.py reruns against the committed file) |
 | idac_core | netlist/idac_core.spice | M1 to M6 in two halves each, drain switches on M1, M4 and M6, feedback device MT (gate on port NFB), start-up injector, I2 and I5 sink mirrors, 2 pF MIM at N1; drawn by scripts/layout_idac_core.py |
 | idac_out | netlist/idac_out.spice | cascoded sink and source mirrors meeting at one node, starved release edges, parking followers with extra tail current while clamped, one transmission gate to OUT; drawn by scripts/layout_idac_out.py |
 | idac_lshv | netlist/idac_lshv.spice | VDD to VDDA level shifter with a defined state while VDD is absent |
@@ -97,7 +97,8 @@ The mismatch rows run at tt, over all 30 samples. wakeup_glitch misses 2 fC at o
 OUT at VDDA/2 at fast (1.91 fC), and every other case, and every case of the worst-phase and
 fast-clock rows, stays within 0.90 fC. It stands with its cause and attempts in
 `signoff/pending`, beside a second DC state of the loop at the slow corner and the active current
-with CLK running, which the idd testbench does not measure at tt. The wakeup_worst row
+with CLK running, which the idd testbench does not measure at tt. The same list holds the parts
+of the design not built yet, each with its reason. The wakeup_worst row
 has 5% of margin at the fast corner (18.99 us, against 18.9 us in the CI run of commit 74223b9
 before the supply switch, whose reset stretch adds 65 ns there). In power-down the idd testbench reads 7.1 nA at tt (0.14 nA from VDD),
 and awake at fast 13.3 uA (1.10 uA from VDD, the sequencer's cells). The layouts are in doc/layout_idac_core.png
@@ -194,10 +195,11 @@ sequencer with its supply switch and CLK held low. The macro's operating point c
 from power-down, and every wake-up of the transistor sequencer that we tried stopped ngspice at
 some corner (doc/failures.md).
 idac_core and idac_out are simulated from their extracted layouts in every testbench. The
-n-well junctions, which neither the device model nor the extraction holds, are added in every
-testbench of the macro from the kit's diode model: for the drawn blocks from their GDS by
-scripts/well_junctions.py (bench/drawn_wells.spice, generated and committed), for the others from
-outlines estimated in bench/schematic_wells.spice. `make crossings` runs the shortest
+n-well junctions, which neither the device model nor the extraction holds, are added from the
+kit's diode model. The drawn blocks' wells, from their GDS by scripts/well_junctions.py
+(bench/drawn_wells.spice, generated and committed), are in every testbench of the macro. The
+outlines estimated for the other blocks in bench/schematic_wells.spice are in the idd, startup
+and model testbenches, which measure the supply and leakage currents. `make crossings` runs the shortest
 testbenches at the crossings of the supply, temperature and passive ranges (doc/crossings.md).
 
 The Verilog-A model (model/idac.va, compiled by OpenVAF) follows the circuit's equations. The

@@ -78,10 +78,12 @@ for the drawn blocks and from estimated outlines for the others.
 | loop phase margin | codes 0, 31 and 63 | 82.5 deg | 83.1 deg | 85.4 deg | 60 deg |
 | loop step overshoot | 20 nA into N1, codes 0 and 63 | 0.09 % | 0.01 % | 1.6 % | 14.5 % |
 
-The full scale at Iscale 100 nA and 125 C was not in this run's rows; the transfer testbench at
-that point gave 6.3 % low at the fast corner in a scratch run (`signoff sim signoff/idac.toml
-transfer --corner fast`), because the n-well junctions of the loop leak a few nA there.
-doc/model_records.md shows the same from the model at 0.1, 0.3 and 1 uA.
+The full-scale error is held to 3 % at Iscale 1 uA only. At 100 nA and 125 C it is -5.44 % at
+tt, printed by the transfer testbench in the inl_low_scale case of the clean-clone CI run of
+commit 10a2540 (the circuit of eb8dde5), and about 6.3 % low at the fast corner in a scratch run
+(`signoff sim signoff/idac.toml transfer --corner fast`), because the n-well and drain junctions
+of M4 and M6 leak a few nA from N3 there. The range of ISCALE over which 3 % holds when hot has
+not been measured. doc/model_records.md shows the same trend from the model at 0.1, 0.3 and 1 uA.
 
 The Verilog-A model (model/idac.va) takes its parameters from runs of the blocks at each corner.
 Its full scale agrees with the transistors' at codes 0 and 63 within 0.0007 % at tt, 0.015 % at
@@ -158,8 +160,8 @@ commit 74223b9.
 Each loop device is two halves, each in its own n-well tied to that device's source, in one
 common-centroid row with a dummy at each end. The mirrors are interdigitated with dummies, a
 p-tap ring surrounds the loop row, and the 2 pF MIM capacitor lies below the row at its right
-end, off the row's centre. Both blocks are
-DRC clean and match their schematics in LVS.
+end, off the row's centre. Both blocks show no errors in the kit's KLayout DRC rules as signoff
+runs them and match their schematics in LVS. The metal density and antenna rules were not run.
 
 ![idac_core](layout_idac_core.png)
 
@@ -167,8 +169,10 @@ DRC clean and match their schematics in LVS.
 
 ## Open items
 
-The wake-up glitch misses 2 fC for code 32 with OUT at 0.5 V (3.49 fC at tt, 8.59 fC at fast):
-once the output switch conducts, the NMOS parking follower, which covers the top of the OUT
-range, sources about 30 nA into OUT until its tail turns off. At the slow corner the loop also
-has a second DC state, which the start-up leaves in both start states of the startup testbench.
-Both are listed with their attempts in signoff/pending.
+The wake-up glitch misses 2 fC for code 32 with OUT at 0.5 V (3.54 fC at tt, 8.58 fC at fast).
+While REL_A ramps, the pin carries about 25 nA above the held current at every code, and only
+codes 31 and 32 have their band edge close enough to show it. Probe runs of the design review at
+tt split it into coupling from the REL_A track to OUT, the gate charge of the switch's NMOS half,
+and a few fC from the parking followers. At ss, 2.2 V, -40 C the loop also has a second stable DC
+state, which the startup testbench does not start from. Both are listed with their attempts in
+signoff/pending, beside the parts of the design not built yet.

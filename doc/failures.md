@@ -321,9 +321,22 @@ fully on and M1 carries its current with T a VSG above N1, too high for the inje
 conduct. In scratch runs, XSU at twice the width left codes 0 and 31 in that state, five times the
 width cured it in the schematic, and M1's drain switch XPD5 made long (1/20), as a limit on M1's
 current, cured it in the schematic and the extracted core. None of them is kept: their effect on
-the other testbenches was not run at every corner. The startup testbench still leaves the state
-from both of its start states, and the stability and transfer testbenches start from a nodeset.
-It stands in signoff/pending.
+the other testbenches was not run at every corner. The startup testbench leaves power-down from both
+of its start states, but it starts neither in that state nor after a slow VDDA ramp with PD low,
+and in the design review's runs a transient started in the state stayed there and a 1 ms ramp
+with PD low ended in it. The stability and transfer testbenches start from a nodeset. It stands
+in signoff/pending.
+
+## Release charge at the pin at codes 31 and 32 (open)
+Code 32 with OUT at 0.5 V gives 3.54 fC at tt and 8.58 fC at fast in `wakeup_glitch`. We had put
+it down to the NMOS parking follower's load mirror, which sits below its input range at OUT 0.5 V,
+sourcing about 30 nA into OUT. The design review's probe runs show 2 to 6 nA from that mirror at
+tt. At every code the pin carries about 25 nA above the held current while REL_A ramps, and at tt
+it splits into 7.0 fC through the 2.6 fF from the REL_A track to OUT, 8.5 fC of XSN's gate charge
+as it turns on, and a few fC either way from the followers. Only codes 31 and 32, whose band edge
+lies 0.5 LSB from the held current, show it. The cure at that cause (REL_A screened from OUT,
+each switch half sized by its injection rate, the NMOS follower kept from drawing on SUM) is not
+built yet. It stands in signoff/pending.
 
 ## Operating points lost on the start-up node SX
 From the default guess, gmin and source stepping failed at the slow corner in `transfer` and
